@@ -1,0 +1,252 @@
+#!/usr/bin/env python3
+"""Whole-modulator waveform measurements."""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+FLASH_BITS = tuple(f"t{k}" for k in range(7))
+COLUMNS = ("time", "clk", "rst_n", "vin", "hi", "lo") + FLASH_BITS + ("ivdd", "ivref")
+
+HALF_FS_CU = 15
+FS_CU = 2 * HALF_FS_CU
+INPUT_V_PER_CU = 0.06
+COARSE_STEP = 8
+SUPPLY_V = 1.8
+DECIMATION = 32
+DC_WINDOWS = 64
+
+
+class MeasureError(Exception):
+    pass
+
+
+# Reading
+
+def is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def read_wrdata(path, columns=COLUMNS):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: empty file")
+
+    names = [name.lower() for name in lines[0].split()]
+    if is_number(names[0]):
+        raise MeasureError(f"{path}: the first line holds numbers, not vector names")
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}: repeated column names in '{lines[0].strip()}'")
+    missing = [name for name in columns if name not in names]
+    if missing:
+        raise MeasureError(f"{path}: missing column(s) {', '.join(missing)}")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: non-numeric field in '{line.strip()}'") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: non-finite field in '{line.strip()}'")
+        rows.append(values)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two time points")
+
+    table = np.array(rows)
+    data = {name: table[:, names.index(name)] for name in columns}
+    if np.any(np.diff(data["time"]) < 0):
+        raise MeasureError(f"{path}: time goes backwards")
+    return data
+
+
+# Edges and windows
+
+def crossings(time, values, threshold, rising):
+    above = values >= threshold
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    start, end = values[index], values[index + 1]
+    fraction = (threshold - start) / (end - start)
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def logic_threshold(clk):
+    peak = np.max(clk)
+    high = np.median(clk[clk > 0.5 * peak]) if peak > 0 else 0.0
+    if high < 0.3:
+        raise MeasureError(f"clk never rises above {high:.3f} V")
+    return 0.5 * high
+
+
+def code_windows(data):
+    """Return the DAC windows after the reset release and the code of each."""
+    time = data["time"]
+    threshold = logic_threshold(data["clk"])
+
+    # Find the release
+    releases = crossings(time, data["rst_n"], threshold, rising=True)
+    if len(releases) == 0:
+        raise MeasureError("rst_n is never released")
+    release = releases[-1]
+    if np.any(crossings(time, data["rst_n"], threshold, rising=False) > release):
+        raise MeasureError("rst_n falls after its last release")
+
+    # Count falling edges after the release edge
+    falling = crossings(time, data["clk"], threshold, rising=False)
+    if len(falling) < 3:
+        raise MeasureError(f"only {len(falling)} falling clk edges")
+    period = float(np.median(np.diff(falling)))
+    nearest = np.argmin(np.abs(falling - release))
+    if abs(falling[nearest] - release) < 0.25 * period:
+        edges = falling[nearest + 1:]
+    else:
+        edges = falling[falling > release]
+    if len(edges) < 2:
+        raise MeasureError("no complete DAC window after the reset release")
+
+    # Read the latched bits in the middle of each window
+    starts, ends = edges[:-1], edges[1:]
+    middles = 0.5 * (starts + ends)
+
+    def bit(name):
+        return (np.interp(middles, time, data[name]) > threshold).astype(int)
+
+    coarse = bit("hi") - bit("lo")
+    flash = sum(2 * bit(name) - 1 for name in FLASH_BITS)
+    return {
+        "starts": starts,
+        "ends": ends,
+        "period": period,
+        "v1": coarse,
+        "v2": flash,
+        "codes": COARSE_STEP * coarse + flash,
+    }
+
+
+def integral(time, values, at):
+    """Integral of the piecewise-linear waveform from time[0] to each time in at."""
+    cumulative = np.concatenate(([0.0], np.cumsum(0.5 * np.diff(time) * (values[1:] + values[:-1]))))
+    at = np.asarray(at, dtype=float)
+    if np.any(at < time[0]) or np.any(at > time[-1]):
+        raise MeasureError("an averaging window leaves the recorded time")
+    index = np.clip(np.searchsorted(time, at, side="right") - 1, 0, len(time) - 2)
+    inside = at - time[index]
+    value_at = np.interp(at, time, values)
+    return cumulative[index] + 0.5 * inside * (values[index] + value_at)
+
+
+def window_mean(time, values, starts, ends):
+    return (integral(time, values, ends) - integral(time, values, starts)) / (ends - starts)
+
+
+# Decimation
+
+def sinc3_kernel(ratio=DECIMATION):
+    box = np.ones(ratio)
+    return np.convolve(np.convolve(box, box), box) / ratio ** 3
+
+
+def sinc3_decimate(values, ratio=DECIMATION):
+    """Outputs after every ratio inputs whose whole support lies in the record."""
+    kernel = sinc3_kernel(ratio)
+    filtered = np.convolve(values, kernel)[:len(values)]
+    positions = np.arange(ratio - 1, len(values), ratio)
+    positions = positions[positions >= len(kernel) - 1]
+    return filtered[positions], positions
+
+
+# Figures
+
+def track_error(data, ratio=DECIMATION):
+    windows = code_windows(data)
+    reference = window_mean(data["time"], data["vin"], windows["starts"], windows["ends"]) / INPUT_V_PER_CU
+    decimated_codes, positions = sinc3_decimate(windows["codes"].astype(float), ratio)
+    decimated_input, _ = sinc3_decimate(reference, ratio)
+    if len(positions) == 0:
+        raise MeasureError(f"{len(windows['codes'])} windows hold no whole sinc3 output")
+    difference = decimated_codes - decimated_input
+    worst = int(np.argmax(np.abs(difference)))
+    return {
+        "track_error_pct": 100.0 * abs(difference[worst]) / FS_CU,
+        "track_outputs": len(positions),
+        "clocks": len(windows["codes"]),
+        "worst_window": int(positions[worst]),
+        "worst_difference_cu": float(difference[worst]),
+    }
+
+
+def dc_figures(data, dc_input, count=DC_WINDOWS):
+    windows = code_windows(data)
+    total = len(windows["codes"])
+    if total < count:
+        raise MeasureError(f"{total} DAC windows after the reset release, {count} needed")
+    last = slice(total - count, total)
+    codes = windows["codes"][last]
+    start = windows["starts"][last][0]
+    end = windows["ends"][last][-1]
+
+    # Weight the supply currents by time on the raw grid
+    time = data["time"]
+    span = np.array([start]), np.array([end])
+    ivdd = float(window_mean(time, data["ivdd"], *span)[0])
+    ivref = float(window_mean(time, data["ivref"], *span)[0])
+    if ivdd <= 0:
+        raise MeasureError(f"mean ivdd is {ivdd:.4g} A, not a current delivered by the supply")
+
+    mean_code = float(np.mean(codes))
+    return {
+        "code_error_pct": 100.0 * abs(mean_code - HALF_FS_CU * dc_input) / FS_CU,
+        "analog_uw": 1e6 * SUPPLY_V * (ivdd + abs(ivref)),
+        "mean_v1": float(np.mean(windows["v1"][last])),
+        "mean_v2": float(np.mean(windows["v2"][last])),
+        "mean_c": mean_code,
+        "clocks": total,
+    }
+
+
+# Command line
+
+def print_codes(path):
+    windows = code_windows(read_wrdata(path))
+    print(f"{'clock':>5} {'start us':>10} {'V1':>3} {'V2':>3} {'c':>4}")
+    for n, (start, coarse, flash, code) in enumerate(zip(windows["starts"], windows["v1"],
+                                                         windows["v2"], windows["codes"])):
+        print(f"{n:5d} {start * 1e6:10.3f} {coarse:+3d} {flash:+3d} {code:+4d}")
+    print(f"total: {len(windows['codes'])} clocks, mean c {np.mean(windows['codes']):+.4f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Whole-modulator waveform measurements")
+    commands = parser.add_subparsers(dest="command", required=True)
+    codes = commands.add_parser("codes", help="print V1, V2 and c clock by clock")
+    codes.add_argument("file")
+    args = parser.parse_args(argv)
+
+    try:
+        if args.command == "codes":
+            print_codes(args.file)
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
