@@ -31,6 +31,14 @@ typ: all
 	signoff sim signoff/nap_sturdy.toml sine --corner tt
 	python3 scripts/measure.py codes build/signoff/nap_sturdy.sim.sine/spec/sine/tt/sine.dat
 
+# Whole modulator at every corner
+corners: all
+	signoff sim signoff/nap_sturdy.toml dc sine --corner tt,ss_cold,ff_hot
+
+# Parts of the specification that are not built yet
+mc model core:
+	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
+
 netlist: $(LEAVES)
 
 build/netlist/%.spice: xschem/%.sch

@@ -3,7 +3,7 @@
 .include $ROOT/spice/flash.spice
 
 .param ts=3.90625u
-.param ystep=0.2
+.param ystep=0.28
 
 * supplies, reference and bias
 vdd vdd 0 {vdd}
@@ -17,7 +17,8 @@ rclk clksrc clk 100
 vrst rstsrc 0 pwl(0 0 {ts+10n} 0 {ts+12n} {vdd})
 rrst rstsrc rst_n 100
 
-* loop output held at +10 cu for three clocks, then -10 cu; 1 kOhm stands in for OTA2
+* loop output held at +14 cu for three clocks, then -14 cu, far enough past the 4 cu thresholds
+* that comparator offsets never skip the C_V1 step; 1 kOhm stands in for OTA2
 vyp ypsrc 0 pwl(0 {0.45+ystep/2} {4*ts} {0.45+ystep/2} {4*ts+20n} {0.45-ystep/2})
 vyn ynsrc 0 pwl(0 {0.45-ystep/2} {4*ts} {0.45-ystep/2} {4*ts+20n} {0.45+ystep/2})
 ryp ypsrc yp 1k

@@ -31,7 +31,7 @@ The plan was reviewed before any circuit was designed. The reviewers worked conc
      - c[n] follows the input at (n+1) Ts, the centre of its DAC pulse. A reference sampled on the CLK rise is one clock out of step and reads about 0.8% FS at 1 kHz, about 1.2% FS with the DC terms.
      - serious
      - The reference is sinc3/32 of the input averaged over each DAC pulse window.
-     - known-answer tests of the sine measurement (aligned, and shifted by one clock either way); ``function_typ`` and ``function_corners``
+     - known-answer tests of the sine measurement: aligned it reads 0.0015% FS, shifted by one clock either way 0.75% FS (the sinc3 filter passes 0.925 of a 1 kHz sine, so the unfiltered 0.87% shrinks); ``function_typ`` and ``function_corners``
    * - R5
      - The model sees 0.61 to 1.55 of nominal RC. An NTF with a peak of 2.0 reaches 15.7 at 0.63, and a pure (1 - z^-1)^2 NTF is unstable below 0.71.
      - serious

@@ -398,3 +398,8 @@ C {opin.sym} -800 -400 0 0 {name=p6 lab=TP3}
 C {opin.sym} -800 -360 0 0 {name=p7 lab=TN1}
 C {opin.sym} -800 -320 0 0 {name=p8 lab=TN2}
 C {opin.sym} -800 -280 0 0 {name=p9 lab=TN3}
+T {VCM reservoir, 3.3 pF} 2200 -620 0 0 0.2 0.2 {}
+T {The C_V1 and ELD neutral switches and the flash kick VCM; this keeps the steps near 10 mV.} 2200 -595 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 -500 0 0 {name=C8 W=40 L=40 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2200 -530 0 1 {name=l901 lab=VCM}
+C {lab_pin.sym} 2200 -470 0 1 {name=l902 lab=VSS}

@@ -1,0 +1,59 @@
+#!/usr/bin/env python3
+"""Sine run plot."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="plot the codes of a sine run against its input")
+    parser.add_argument("data", help="sine.dat of a sine run")
+    parser.add_argument("png", help="picture to write")
+    parser.add_argument("--title", default="sine run")
+    args = parser.parse_args(argv)
+
+    # Read the run
+    print(f"plot_sine: reading {args.data}", flush=True)
+    try:
+        data = measure.read_wrdata(Path(args.data))
+        windows = measure.code_windows(data)
+    except measure.MeasureError as error:
+        print(f"plot_sine: {error}", file=sys.stderr)
+        return 1
+    reference = measure.window_mean(data["time"], data["vin"], windows["starts"], windows["ends"]) / measure.INPUT_V_PER_CU
+    codes = windows["codes"].astype(float)
+    decimated_codes, positions = measure.sinc3_decimate(codes)
+    decimated_input, _ = measure.sinc3_decimate(reference)
+    clocks = np.arange(len(codes))
+
+    # Draw codes, input and decimated outputs
+    figure, axes = plt.subplots(2, 1, figsize=(7, 5), sharex=True, gridspec_kw={"height_ratios": [3, 1]})
+    axes[0].step(clocks, codes, where="post", lw=0.8, color="0.6", label="code c")
+    axes[0].plot(clocks, reference, lw=1.2, color="C0", label="input, window mean")
+    axes[0].plot(positions, decimated_codes, "o", color="C3", label="sinc3/32 of c")
+    axes[0].set_ylabel("cu")
+    axes[0].set_ylim(-16, 16)
+    axes[0].legend(loc="lower left", fontsize=8)
+    axes[0].set_title(args.title, fontsize=10)
+    axes[1].plot(positions, 100 * (decimated_codes - decimated_input) / measure.FS_CU, "o-", color="C3")
+    axes[1].axhline(1, color="0.5", ls=":")
+    axes[1].axhline(-1, color="0.5", ls=":")
+    axes[1].set_ylabel("error, % FS")
+    axes[1].set_xlabel("clock after reset")
+    figure.tight_layout()
+    figure.savefig(args.png, dpi=90)
+    print(f"plot_sine: wrote {args.png}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

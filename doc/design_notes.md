@@ -55,3 +55,9 @@ Each input pair that switches on pulls its gates by about 0.28% of the different
 
 ## Preamplifier loads
 Diode-connected NMOS loads would have put the StrongARM's PMOS inputs at 0.7 to 0.9 V, where they barely conduct at ss_cold. Resistor loads keep that node near 0.25 V.
+
+## STF2 testbench skipped the C_V1 step in one mismatch sample
+With the loop output held at 10 cu, the ELD step left the residue only 1.2 cu past the 1.5-bit threshold, and one ss_cold mismatch sample's comparator offset kept V1 at zero, so the testbench measured no step. In the loop this is harmless, because the flash covers +-8 cu, but the testbench needs the step. It now holds the loop output at +-14 cu, 4.6 cu past the threshold.
+
+## VCM sagged when C_V1 switched
+At ff_hot one mismatch sample of the stf2 testbench measured D1eff 13% low. When C_V1 left its neutral level, VCM fell by up to 100 mV and recovered through the ladder's 400 kOhm source resistance over about 300 ns, so the neutral level and the flash taps moved under the residue. Two changes fixed it: the C_V1 drive now waits for V1ENB through one more inverter, so the neutral switches open before the drive switches close, and VCM carries a 3.3 pF MIM reservoir in the ladder. The worst stf2 sample is now 1.27% (ff_hot).
