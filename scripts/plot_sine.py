@@ -35,16 +35,19 @@ def main(argv=None):
     decimated_input, _ = measure.sinc3_decimate(reference)
     clocks = np.arange(len(codes))
 
+    # Place each sinc3 output at the centre of its kernel
+    centres = positions - 1.5 * (measure.DECIMATION - 1)
+
     # Draw codes, input and decimated outputs
     figure, axes = plt.subplots(2, 1, figsize=(7, 5), sharex=True, gridspec_kw={"height_ratios": [3, 1]})
     axes[0].step(clocks, codes, where="post", lw=0.8, color="0.6", label="code c")
     axes[0].plot(clocks, reference, lw=1.2, color="C0", label="input, window mean")
-    axes[0].plot(positions, decimated_codes, "o", color="C3", label="sinc3/32 of c")
+    axes[0].plot(centres, decimated_codes, "o", color="C3", label="sinc3/32 of c, at its kernel centre")
     axes[0].set_ylabel("cu")
     axes[0].set_ylim(-16, 16)
     axes[0].legend(loc="lower left", fontsize=8)
     axes[0].set_title(args.title, fontsize=10)
-    axes[1].plot(positions, 100 * (decimated_codes - decimated_input) / measure.FS_CU, "o-", color="C3")
+    axes[1].plot(centres, 100 * (decimated_codes - decimated_input) / measure.FS_CU, "o-", color="C3")
     axes[1].axhline(1, color="0.5", ls=":")
     axes[1].axhline(-1, color="0.5", ls=":")
     axes[1].set_ylabel("error, % FS")

@@ -67,11 +67,11 @@ C {lab_pin.sym} 150 -380 0 1 {name=l28 lab=AP}
 C {lab_pin.sym} 150 -320 0 1 {name=l29 lab=VSS}
 C {lab_pin.sym} 130 -350 0 0 {name=l30 lab=VSS}
 T {Low output common mode keeps the latch pair strong at ss_cold.} -300 -300 0 0 0.2 0.2 {}
-C {capa.sym} 700 -450 0 0 {name=C1 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 700 -450 0 0 {name=C1 m=1 value=1f}
 C {lab_pin.sym} 700 -480 0 1 {name=l31 lab=AN}
 C {lab_pin.sym} 700 -420 0 1 {name=l32 lab=VSS}
 T {wire-load estimate} 740 -470 0 0 0.2 0.2 {}
-C {capa.sym} 800 -450 0 0 {name=C2 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 800 -450 0 0 {name=C2 m=1 value=1f}
 C {lab_pin.sym} 800 -480 0 1 {name=l33 lab=AP}
 C {lab_pin.sym} 800 -420 0 1 {name=l34 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} -400 -100 0 0 {name=M20 W=0.84 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
@@ -151,17 +151,17 @@ C {lab_pin.sym} 180 250 0 0 {name=l68 lab=OUTX}
 C {lab_pin.sym} 220 280 0 1 {name=l69 lab=VSS}
 C {lab_pin.sym} 220 250 0 1 {name=l70 lab=VSS}
 T {cross-coupled latch} -200 310 0 0 0.2 0.2 {}
-C {capa.sym} 500 250 0 0 {name=C3 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 500 250 0 0 {name=C3 m=1 value=0.5f}
 C {lab_pin.sym} 500 220 0 1 {name=l71 lab=X}
 C {lab_pin.sym} 500 280 0 1 {name=l72 lab=VSS}
 T {wire-load estimate} 540 230 0 0 0.2 0.2 {}
-C {capa.sym} 600 250 0 0 {name=C4 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 600 250 0 0 {name=C4 m=1 value=0.5f}
 C {lab_pin.sym} 600 220 0 1 {name=l73 lab=Y}
 C {lab_pin.sym} 600 280 0 1 {name=l74 lab=VSS}
-C {capa.sym} 700 250 0 0 {name=C5 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 700 250 0 0 {name=C5 m=1 value=0.5f}
 C {lab_pin.sym} 700 220 0 1 {name=l75 lab=OUTX}
 C {lab_pin.sym} 700 280 0 1 {name=l76 lab=VSS}
-C {capa.sym} 800 250 0 0 {name=C6 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 800 250 0 0 {name=C6 m=1 value=0.5f}
 C {lab_pin.sym} 800 220 0 1 {name=l77 lab=OUTY}
 C {lab_pin.sym} 800 280 0 1 {name=l78 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -50 0 0 {name=M9 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X

@@ -99,17 +99,17 @@ C {lab_pin.sym} 180 100 0 0 {name=l42 lab=OUTX}
 C {lab_pin.sym} 220 130 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 220 100 0 1 {name=l44 lab=VSS}
 T {cross-coupled latch} -200 160 0 0 0.2 0.2 {}
-C {capa.sym} 500 50 0 0 {name=C1 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 500 50 0 0 {name=C1 m=1 value=0.5f}
 C {lab_pin.sym} 500 20 0 1 {name=l45 lab=X}
 C {lab_pin.sym} 500 80 0 1 {name=l46 lab=VSS}
 T {wire-load estimate} 540 30 0 0 0.2 0.2 {}
-C {capa.sym} 600 50 0 0 {name=C2 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 600 50 0 0 {name=C2 m=1 value=0.5f}
 C {lab_pin.sym} 600 20 0 1 {name=l47 lab=Y}
 C {lab_pin.sym} 600 80 0 1 {name=l48 lab=VSS}
-C {capa.sym} 700 50 0 0 {name=C3 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 700 50 0 0 {name=C3 m=1 value=0.5f}
 C {lab_pin.sym} 700 20 0 1 {name=l49 lab=OUTX}
 C {lab_pin.sym} 700 80 0 1 {name=l50 lab=VSS}
-C {capa.sym} 800 50 0 0 {name=C4 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 800 50 0 0 {name=C4 m=1 value=0.5f}
 C {lab_pin.sym} 800 20 0 1 {name=l51 lab=OUTY}
 C {lab_pin.sym} 800 80 0 1 {name=l52 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -350 0 0 {name=M9 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X

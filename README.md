@@ -15,7 +15,26 @@ nap-sturdy is a microwatt delta-sigma ADC core for rail and current-sense teleme
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (transistor level, estimated wire loads) in the `signoff run` of CI at the corners named. The worst case over the corners, inputs and mismatch samples of the row is given.
+
+| row | limit | result | where | state |
+|---|---|---|---|---|
+| function_typ, track error of the whole modulator | 1% FS | 0.49% FS | tt | met |
+| function_corners | 1% FS | 0.49% FS (0.21 at ss_cold, 0.29 at ff_hot) | tt | met |
+| dc_code, DC code error after 100 clocks from reset | 1% FS | 0.21% FS | tt, -0.7 of half FS | met |
+| power, analog with reference current | 40 uW | 25.14 uW | tt, 1.8 V, 27 C | met |
+| power_stretch | 25 uW | 25.14 uW | tt | missed (stretch) |
+| noise, input-referred 10 Hz to 2 kHz, .noise estimate | 70 uVrms | 15.0 uVrms | ss_cold at 27 C | met |
+| stf2_error, with ten mismatch samples | 2% | 1.27% | ff_hot | met on the schematic, extracted core not drawn |
+| stability_ota1, phase margin | 45 deg | 76.3 deg | ff_hot | met |
+| stability_ota2 | 45 deg | 55.6 deg | ff_hot | met |
+| stability_cm1 | 45 deg | 65.2 deg | ff_hot | met |
+| stability_cm2 | 45 deg | 87.5 deg | ff_hot | met |
+| startup, bias within 5% after the supply ramp | 50 us | 0.60 us | ss_cold, 1 us ramp | met |
+| sndr, sndr_stretch, model_agreement | 68 dB, 74 dB, 0.5% FS | not measured | | the model is not built yet |
+| logic and flow rows | | not measured | | the decimator is not built yet |
+
+OTA1's own input noise is 6.98 uVrms at worst (its own flicker and thermal limits are 25 and 2 uVrms), and the poly resistors' .noise output is within 0.003% of 4kTR.
 
 Figures marked schematic are transistor-level ngspice runs of the xschem leaves with estimated wire loads. Noise is a `.noise` estimate of the loop filter with the DACs quiescent, because ngspice has no periodic noise analysis and its devices are silent in transient. Every row of the specification that is not met yet is listed, with its reason, in `signoff/pending`.
 
@@ -68,7 +87,11 @@ Design failures met on the way, with their causes and fixes, are in `doc/design_
 
 ## Simulation cost
 
-SPEED_TEXT
+The whole modulator has 643 MOSFETs. Its runs are limited by the comparators: a StrongARM resolves correctly in ngspice only while the solver step stays near its regeneration time constant, so the whole-modulator testbenches run with a 10 ns maximum step (see the design notes). A dc run at tt, with three runs sharing the machine, took 5.2 s per clock. In the CI `signoff run`, with eight runs on eight cores, each dc run took 16 to 17 minutes for 103 clocks and each sine run 27 minutes for 259 clocks (6.3 s per clock). The whole `signoff run` took 46 minutes. This misses the target of 3 s per clock and 20 minutes for the longest run, so the sine testbench has `minutes = 60`.
+
+![Sine run at tt](doc/sine_tt.png)
+
+The picture shows the combined code, the input averaged over each DAC window, the sinc3/32 outputs and their error, from the CI `signoff run` at tt (schematic). It is made by `scripts/plot_sine.py` from that run's `sine.dat`.
 
 ## Testbenches
 
