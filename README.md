@@ -24,7 +24,7 @@ Every figure below is from the schematic (transistor level, estimated wire loads
 | dc_code, DC code error after 100 clocks from reset | 1% FS | 0.21% FS | tt, -0.7 of half FS | met |
 | power, analog with reference current | 40 uW | 25.14 uW | tt, 1.8 V, 27 C | met |
 | power_stretch | 25 uW | 25.14 uW | tt | missed (stretch) |
-| noise, input-referred 10 Hz to 2 kHz, .noise estimate | 70 uVrms | 15.0 uVrms | ss_cold at 27 C | met |
+| noise, input-referred 10 Hz to 2 kHz, .noise estimate | 70 uVrms | 15.0 uVrms | ss_cold process and supply, 27 C | met |
 | stf2_error, with ten mismatch samples | 2% | 1.27% | ff_hot | met on the schematic, extracted core not drawn |
 | stability_ota1, phase margin | 45 deg | 76.3 deg | ff_hot | met |
 | stability_ota2 | 45 deg | 55.6 deg | ff_hot | met |
@@ -36,7 +36,7 @@ Every figure below is from the schematic (transistor level, estimated wire loads
 
 OTA1's own input noise is 6.98 uVrms at worst (its own flicker and thermal limits are 25 and 2 uVrms), and the poly resistors' .noise output is within 0.003% of 4kTR.
 
-Figures marked schematic are transistor-level ngspice runs of the xschem leaves with estimated wire loads. Noise is a `.noise` estimate of the loop filter with the DACs quiescent, because ngspice has no periodic noise analysis and its devices are silent in transient. Every row of the specification that is not met yet is listed, with its reason, in `signoff/pending`.
+Noise is a `.noise` estimate of the loop filter with the DACs quiescent, because ngspice has no periodic noise analysis and its devices are silent in transient. Every row of the specification that is not met yet is listed, with its reason, in `signoff/pending`.
 
 ## Getting started
 
