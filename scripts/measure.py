@@ -174,19 +174,33 @@ def sinc3_decimate(values, ratio=DECIMATION):
 
 # Figures
 
-def track_error(data, ratio=DECIMATION):
+def sinc3_tracks(data, ratio=DECIMATION):
+    """Codes and window-averaged input per clock, and both after sinc3 decimation."""
     windows = code_windows(data)
+    codes = windows["codes"].astype(float)
     reference = window_mean(data["time"], data["vin"], windows["starts"], windows["ends"]) / INPUT_V_PER_CU
-    decimated_codes, positions = sinc3_decimate(windows["codes"].astype(float), ratio)
+    decimated_codes, positions = sinc3_decimate(codes, ratio)
     decimated_input, _ = sinc3_decimate(reference, ratio)
+    return {
+        "codes": codes,
+        "reference": reference,
+        "decimated_codes": decimated_codes,
+        "decimated_input": decimated_input,
+        "positions": positions,
+    }
+
+
+def track_error(data, ratio=DECIMATION):
+    tracks = sinc3_tracks(data, ratio)
+    positions = tracks["positions"]
     if len(positions) == 0:
-        raise MeasureError(f"{len(windows['codes'])} windows hold no whole sinc3 output")
-    difference = decimated_codes - decimated_input
+        raise MeasureError(f"{len(tracks['codes'])} windows hold no whole sinc3 output")
+    difference = tracks["decimated_codes"] - tracks["decimated_input"]
     worst = int(np.argmax(np.abs(difference)))
     return {
         "track_error_pct": 100.0 * abs(difference[worst]) / FS_CU,
         "track_outputs": len(positions),
-        "clocks": len(windows["codes"]),
+        "clocks": len(tracks["codes"]),
         "worst_window": int(positions[worst]),
         "worst_difference_cu": float(difference[worst]),
     }

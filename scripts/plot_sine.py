@@ -25,14 +25,13 @@ def main(argv=None):
     print(f"plot_sine: reading {args.data}", flush=True)
     try:
         data = measure.read_wrdata(Path(args.data))
-        windows = measure.code_windows(data)
+        tracks = measure.sinc3_tracks(data)
     except measure.MeasureError as error:
         print(f"plot_sine: {error}", file=sys.stderr)
         return 1
-    reference = measure.window_mean(data["time"], data["vin"], windows["starts"], windows["ends"]) / measure.INPUT_V_PER_CU
-    codes = windows["codes"].astype(float)
-    decimated_codes, positions = measure.sinc3_decimate(codes)
-    decimated_input, _ = measure.sinc3_decimate(reference)
+    codes, reference = tracks["codes"], tracks["reference"]
+    decimated_codes, decimated_input = tracks["decimated_codes"], tracks["decimated_input"]
+    positions = tracks["positions"]
     clocks = np.arange(len(codes))
 
     # Place each sinc3 output at the centre of its kernel
