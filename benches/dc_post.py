@@ -41,9 +41,15 @@ def main(argv=None):
         print(f"dc_post: reading {path} at {dc_input:+.3f} of half FS", flush=True)
         data = measure.read_wrdata(path)
         print(f"dc_post: {len(data['time'])} time points", flush=True)
-        result = measure.dc_figures(data, dc_input)
+        windows = measure.code_windows(data)
+        result = measure.dc_figures(data, dc_input, windows=windows)
+        flips = measure.code_flips(data, windows)
     except measure.MeasureError as error:
         print(f"dc_post: {error}", file=sys.stderr)
+        return 1
+
+    # Void a run whose DAC saw a code change inside its window
+    if measure.report_flips(flips, "dc_post"):
         return 1
 
     print(f"dc_post: last {measure.DC_WINDOWS} of {result['clocks']} clocks, "

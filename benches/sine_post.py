@@ -29,12 +29,18 @@ def main(argv=None):
         print(f"sine_post: reading {path}", flush=True)
         data = measure.read_wrdata(path)
         print(f"sine_post: {len(data['time'])} time points", flush=True)
-        result = measure.track_error(data)
+        windows = measure.code_windows(data)
+        result = measure.track_error(data, windows=windows)
         if result["track_outputs"] < MIN_OUTPUTS:
             raise measure.MeasureError(f"{result['clocks']} clocks give {result['track_outputs']} "
                                        f"sinc3 outputs, {MIN_OUTPUTS} needed")
+        flips = measure.code_flips(data, windows)
     except measure.MeasureError as error:
         print(f"sine_post: {error}", file=sys.stderr)
+        return 1
+
+    # Void a run whose DAC saw a code change inside its window
+    if measure.report_flips(flips, "sine_post"):
         return 1
 
     print(f"sine_post: worst output ends at clock {result['worst_window']}, "

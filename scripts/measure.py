@@ -9,7 +9,8 @@ from pathlib import Path
 import numpy as np
 
 FLASH_BITS = tuple(f"t{k}" for k in range(7))
-COLUMNS = ("time", "clk", "rst_n", "vin", "hi", "lo") + FLASH_BITS + ("ivdd", "ivref")
+CODE_BITS = ("hi", "lo") + FLASH_BITS
+COLUMNS = ("time", "clk", "rst_n", "vin") + CODE_BITS + ("ivdd", "ivref")
 
 HALF_FS_CU = 15
 FS_CU = 2 * HALF_FS_CU
@@ -18,6 +19,10 @@ COARSE_STEP = 8
 SUPPLY_V = 1.8
 DECIMATION = 32
 DC_WINDOWS = 64
+DC_CLOCKS = 99
+
+# A latched bit may move only this long after the CLK fall that opens its window
+LATCH_SETTLE = 20e-9
 
 
 class MeasureError(Exception):
@@ -134,10 +139,26 @@ def code_windows(data):
         "starts": starts,
         "ends": ends,
         "period": period,
+        "threshold": threshold,
         "v1": coarse,
         "v2": flash,
         "codes": COARSE_STEP * coarse + flash,
     }
+
+
+def code_flips(data, windows, settle=LATCH_SETTLE):
+    """Latched bits that cross the logic threshold inside their DAC window, as (window, bit, time)."""
+    time = data["time"]
+    starts, ends = windows["starts"], windows["ends"]
+    flips = []
+    for name in CODE_BITS:
+        edges = np.concatenate([crossings(time, data[name], windows["threshold"], rising)
+                                for rising in (True, False)])
+        for edge in np.sort(edges):
+            index = int(np.searchsorted(starts, edge, side="right")) - 1
+            if index >= 0 and starts[index] + settle <= edge < ends[index]:
+                flips.append((index, name, float(edge)))
+    return sorted(flips, key=lambda flip: flip[2])
 
 
 def integral(time, values, at):
@@ -174,9 +195,10 @@ def sinc3_decimate(values, ratio=DECIMATION):
 
 # Figures
 
-def sinc3_tracks(data, ratio=DECIMATION):
+def sinc3_tracks(data, ratio=DECIMATION, windows=None):
     """Codes and window-averaged input per clock, and both after sinc3 decimation."""
-    windows = code_windows(data)
+    if windows is None:
+        windows = code_windows(data)
     codes = windows["codes"].astype(float)
     reference = window_mean(data["time"], data["vin"], windows["starts"], windows["ends"]) / INPUT_V_PER_CU
     decimated_codes, positions = sinc3_decimate(codes, ratio)
@@ -190,8 +212,8 @@ def sinc3_tracks(data, ratio=DECIMATION):
     }
 
 
-def track_error(data, ratio=DECIMATION):
-    tracks = sinc3_tracks(data, ratio)
+def track_error(data, ratio=DECIMATION, windows=None):
+    tracks = sinc3_tracks(data, ratio, windows)
     positions = tracks["positions"]
     if len(positions) == 0:
         raise MeasureError(f"{len(tracks['codes'])} windows hold no whole sinc3 output")
@@ -206,11 +228,12 @@ def track_error(data, ratio=DECIMATION):
     }
 
 
-def dc_figures(data, dc_input, count=DC_WINDOWS):
-    windows = code_windows(data)
+def dc_figures(data, dc_input, count=DC_WINDOWS, clocks=DC_CLOCKS, windows=None):
+    if windows is None:
+        windows = code_windows(data)
     total = len(windows["codes"])
-    if total < count:
-        raise MeasureError(f"{total} DAC windows after the reset release, {count} needed")
+    if total < clocks:
+        raise MeasureError(f"{total} DAC windows after the reset release, {clocks} needed")
     last = slice(total - count, total)
     codes = windows["codes"][last]
     start = windows["starts"][last][0]
@@ -232,6 +255,46 @@ def dc_figures(data, dc_input, count=DC_WINDOWS):
         "mean_v2": float(np.mean(windows["v2"][last])),
         "mean_c": mean_code,
         "clocks": total,
+    }
+
+
+def report_flips(flips, name, limit=5):
+    """Print the flip count as a figure and the first flips to stderr; True when the run is void."""
+    print(f"code_flips = {len(flips)}")
+    for window, bit, time in flips[:limit]:
+        print(f"{name}: {bit} changed at {time * 1e6:.4f} us inside DAC window {window}", file=sys.stderr)
+    if flips:
+        print(f"{name}: {len(flips)} latched bit change(s) inside their DAC windows, run void", file=sys.stderr)
+    return bool(flips)
+
+
+def recovery(data, span=8, tolerance=1.0):
+    """Clocks from a falling input step until every later span-clock mean of c holds its ideal value."""
+    windows = code_windows(data)
+    time, vin = data["time"], data["vin"]
+    codes = windows["codes"].astype(float)
+    before = float(np.median(vin[time < windows["starts"][0]]))
+    after = float(np.median(vin[time > windows["ends"][-1] - 4 * windows["period"]]))
+    if before - after < 0.1:
+        raise MeasureError(f"the input falls from {before:.3f} V to {after:.3f} V, no overload step")
+    steps = crossings(time, vin, 0.5 * (before + after), rising=False)
+    if len(steps) != 1:
+        raise MeasureError(f"the input crosses its midpoint {len(steps)} times, once expected")
+    first = int(np.searchsorted(windows["starts"], steps[0]))
+    target = HALF_FS_CU * after / (HALF_FS_CU * INPUT_V_PER_CU)
+    means = np.convolve(codes[first:], np.ones(span) / span, mode="valid")
+    if len(means) < span:
+        raise MeasureError(f"{len(codes) - first} windows after the step, {2 * span - 1} needed")
+    outside = np.nonzero(np.abs(means - target) > tolerance)[0]
+    settled = 0 if len(outside) == 0 else int(outside[-1]) + 1
+    if settled > len(means) - span:
+        raise MeasureError(f"the code has not settled {len(codes) - first} clocks after the step")
+    return {
+        "recovery_clocks": settled,
+        "target_code": target,
+        "overload_mean_c": float(np.mean(codes[max(first - 16, 0):first])),
+        "final_mean_c": float(np.mean(codes[-2 * span:])),
+        "step_window": first,
     }
 
 

@@ -61,8 +61,12 @@ def piecewise(points, initial):
 
 
 def write_run(path, pairs, vin=None, ivdd=None, ivref=None, vdd=1.8, release_offset=0.0,
-              partial=(1, 7), drop=None, seed=7):
-    """Write a wrdata file whose DAC window n holds the (V1, V2) pair pairs[n]."""
+              partial=(1, 7), drop=None, seed=7, flip=None):
+    """Write a wrdata file whose DAC window n holds the (V1, V2) pair pairs[n].
+
+    flip = (window, bit, delay) toggles that bit delay seconds after the window opens and holds
+    the wrong level until the next fall, as a solver artefact in a latch would.
+    """
     count = len(pairs)
     end = (FIRST_EDGE + count + TAIL) * PERIOD
     rng = np.random.default_rng(seed)
@@ -77,6 +81,8 @@ def write_run(path, pairs, vin=None, ivdd=None, ivref=None, vdd=1.8, release_off
             grid.append(centre + np.array([-EDGE / 2, 0.0, EDGE / 2]))
         grid.append(k * PERIOD + PERIOD / 4 + np.linspace(-10e-9, 10e-9, 41))
     grid.append(RELEASE_EDGE * PERIOD + release_offset + np.array([-EDGE / 2, EDGE / 2]))
+    if flip:
+        grid.append(window_edges(count)[flip[0]] + flip[2] + np.array([-EDGE / 2, 0.0, EDGE / 2]))
     time = np.unique(np.concatenate(grid))
     time = time[(time >= 0.0) & (time <= end)]
 
@@ -101,7 +107,11 @@ def write_run(path, pairs, vin=None, ivdd=None, ivref=None, vdd=1.8, release_off
             levels[name].append(vdd if k < ones else 0.0)
     for name, values in levels.items():
         points = []
-        for start, before, after in zip(starts[1:], values[:-1], values[1:]):
+        for index, (start, before, after) in enumerate(zip(starts[1:], values[:-1], values[1:])):
+            if flip and flip[1] == name and index == flip[0] + 1:
+                flipped = window_edges(count)[flip[0]] + flip[2]
+                points += ramp_points(flipped, before, vdd - before)
+                before = vdd - before
             points += ramp_points(start, before, after)
         columns[name] = np.interp(time, *piecewise(points, values[0]))
 
@@ -306,12 +316,68 @@ def test_dc_input_from_argument(tmp_path):
     assert figures(result.stdout)["code_error_pct"] == pytest.approx(100 * abs(mean_c - 4.5) / 30, abs=1e-3)
 
 
-def test_dc_needs_64_windows(tmp_path):
-    print("dc run with 63 windows")
-    write_run(tmp_path / "dc.dat", DC_PATTERN[:63])
+def test_dc_needs_99_windows(tmp_path):
+    print("dc run cut short after 98 windows")
+    write_run(tmp_path / "dc.dat", dc_pairs()[-98:])
     result = run_post("dc_post.py", tmp_path, 0.0)
     assert result.returncode != 0
     assert not FIGURE.search(result.stdout)
+    assert "98 DAC windows" in result.stderr
+
+    print("the same run with all 99 windows")
+    write_run(tmp_path / "dc.dat", dc_pairs()[-99:])
+    result = run_post("dc_post.py", tmp_path, 0.0)
+    assert result.returncode == 0, result.stderr
+
+
+# Latched bits that move inside their DAC window
+
+@pytest.mark.parametrize("window, bit, delay, level", [
+    (40, "t6", 0.5 * PERIOD, "rising"),
+    (80, "hi", 0.5 * PERIOD, "falling"),
+    (80, "t3", 0.2 * PERIOD, "falling"),
+    (44, "hi", 0.8 * PERIOD, "rising"),
+])
+def test_flip_voids_dc_run(tmp_path, window, bit, delay, level):
+    print(f"{bit} {level} at {delay * 1e6:.2f} us into DAC window {window}")
+    pairs = dc_pairs()
+    coarse, flash = pairs[window]
+    high = coarse == 1 if bit == "hi" else int(bit[1]) < (flash + 7) // 2
+    assert high == (level == "falling")
+    write_run(tmp_path / "dc.dat", pairs, flip=(window, bit, delay))
+    result = run_post("dc_post.py", tmp_path, 0.0)
+    print(result.stdout, result.stderr)
+    assert result.returncode != 0
+    assert figures(result.stdout) == {"code_flips": 1.0}
+    assert f"{bit} changed" in result.stderr
+
+    print("the same record without the flip")
+    write_run(tmp_path / "dc.dat", pairs)
+    result = run_post("dc_post.py", tmp_path, 0.0)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["code_flips"] == 0
+
+
+def test_flip_window_and_guard(tmp_path):
+    print("flips at the edges of the checked part of a window")
+    pairs = dc_pairs()
+    for delay, expected in [(5e-9, 0), (measure.LATCH_SETTLE + 5e-9, 1), (PERIOD - 5e-9, 1)]:
+        path = write_run(tmp_path / "dc.dat", pairs, flip=(60, "t0", delay))
+        data = measure.read_wrdata(path)
+        flips = measure.code_flips(data, measure.code_windows(data))
+        print(f"  {delay * 1e9:.0f} ns after the fall: {len(flips)} flip(s)")
+        assert len(flips) == expected
+        if expected:
+            assert flips[0][:2] == (60, "t0")
+
+
+def test_flip_voids_sine_run(tmp_path):
+    print("sine run with a flash bit flipped in window 200")
+    pairs = sine_pairs(0)[0]
+    write_run(tmp_path / "sine.dat", pairs, vin=sine, flip=(200, "t6", 0.5 * PERIOD))
+    result = run_post("sine_post.py", tmp_path)
+    assert result.returncode != 0
+    assert figures(result.stdout) == {"code_flips": 1.0}
 
 
 def test_dc_rejects_negative_supply_current(tmp_path):

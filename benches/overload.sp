@@ -1,0 +1,33 @@
+* Whole modulator, recovery from an input beyond full scale
+.include $ROOT/benches/modulator_drive.inc
+.param over=1.2 after=0.5 step_time={53*ts}
+
+* 1.2 of half FS for 50 clocks after the release, then 0.5, 100 Ohm a side
+vinp inpsrc 0 pwl(0 {0.45+0.45*over} {step_time} {0.45+0.45*over} {step_time+100n} {0.45+0.45*after})
+vinn innsrc 0 pwl(0 {0.45-0.45*over} {step_time} {0.45-0.45*over} {step_time+100n} {0.45-0.45*after})
+rinp inpsrc inp 100
+rinn innsrc inn 100
+
+.control
+set num_threads=1
+save v(clk) v(rst_n) v(inp) v(inn) v(hi) v(lo) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) i(vdd) i(vref)
+tran 5n 402.5u 0 10n
+let clk = v(clk)
+let rst_n = v(rst_n)
+let vin = v(inp) - v(inn)
+let hi = v(hi)
+let lo = v(lo)
+let t0 = v(t0)
+let t1 = v(t1)
+let t2 = v(t2)
+let t3 = v(t3)
+let t4 = v(t4)
+let t5 = v(t5)
+let t6 = v(t6)
+let ivdd = -i(vdd)
+let ivref = -i(vref)
+set wr_singlescale
+set wr_vecnames
+wrdata overload.dat clk rst_n vin hi lo t0 t1 t2 t3 t4 t5 t6 ivdd ivref
+.endc
+.end
