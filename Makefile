@@ -6,12 +6,12 @@ CPAR_FF := 45
 
 LEAVES := $(patsubst xschem/%.sch,build/netlist/%.spice,$(wildcard xschem/*.sch))
 
-.PHONY: all netlist loop test signoff ci typ corners mc core model clean
+.PHONY: all netlist loop test signoff ci typ corners mc solver overload core model clean
 
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-all: netlist loop
+all: netlist loop core
 
 # Loop coefficients against the netlists
 loop: netlist
@@ -31,15 +31,51 @@ typ: all
 	signoff sim signoff/nap_sturdy.toml sine --corner tt
 	python3 scripts/measure.py codes build/signoff/nap_sturdy.sim.sine/spec/sine/tt/sine.dat
 
-# Whole modulator at every corner
+# Crossed corners, each block's shortest testbench once
+CROSSED := ss_hot_low,ff_hot_low,sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_rc_low,ff_hot_rc_high
 corners: all
-	signoff sim signoff/nap_sturdy.toml dc sine --corner tt,ss_cold,ff_hot
+	signoff sim benches/design.toml stability startup noise stf2 decision timing dc \
+		--corner $(CROSSED) --samples 1 --at dc_input=0.7 --out build/signoff/corners
+
+# Whole-modulator mismatch, dc at the three inputs with five fixed seeds
+mc: all
+	signoff sim benches/design.toml dc --corner tt,ss_cold,ff_hot --samples 5 --out build/signoff/mc
+
+# Production solver settings against a 1 ns step, 30 clocks of dc
+solver: all
+	signoff sim benches/design.toml solver --corner tt,ss_cold,ff_hot --at dc_input=0.7 --out build/signoff/solver
+
+# Recovery from 1.2 of half FS
+overload: all
+	signoff sim benches/design.toml overload --corner tt,ss_cold,ff_hot --out build/signoff/overload
 
 # Parts of the specification that are not built yet
-mc model core:
+model:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
 
 netlist: $(LEAVES)
+
+# Drawn core; Magic exits 0 on a script error, so the rule checks for both cells
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE_LAYOUT := build/layout/residue_array.mag build/layout/comp_pre.mag
+
+core: $(CORE_LAYOUT) build/drawn/residue_array.spice build/drawn/comp_pre.spice
+
+# The drawn cells are compared without the schematic's wire-load estimates (the ideal C lines)
+build/drawn/%.spice: build/netlist/%.spice
+	@mkdir -p build/drawn
+	awk '/^C/ {skip = 1; next} /^\+/ && skip {next} {skip = 0; print}' $< > $@
+
+$(CORE_LAYOUT) &: layout/core.tcl build/netlist/residue_array.spice build/netlist/comp_pre.spice
+	rm -rf build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/core_layout.log 2>&1
+	@grep -q "^comp_pre: " build/core_layout.log || { cat build/core_layout.log >&2; exit 1; }
+	@test -s build/layout/residue_array.mag && test -s build/layout/comp_pre.mag
+
+# OTA copies for the stability bench, with a loop-gain probe in the CMFB sense path
+netlist: build/netlist/ota1_probed.spice build/netlist/ota2_probed.spice
+build/netlist/%_probed.spice: build/netlist/%.spice scripts/probe_cmfb.py
+	python3 scripts/probe_cmfb.py $< $@
 
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem

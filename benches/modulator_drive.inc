@@ -7,6 +7,9 @@
 
 .param ts=3.90625u
 
+* production solver setting: breakpoints over the comparator decisions
+.include $ROOT/benches/decision_steps.inc
+
 * supplies and reference
 vdd vdd 0 {vdd}
 vref vrefsrc 0 {vref}

@@ -92,29 +92,30 @@ let op_ok = (abs(x1p_dc-v(vcm)) lt 0.05) * (abs(x1n_dc-v(vcm)) lt 0.05) * (abs(y
 set op_ok = "$&op_ok"
 echo "OTA1 outputs $&x1p_dc $&x1n_dc V, OTA2 outputs $&yp_dc $&yn_dc V"
 
-* Sweep the noise from 10 Hz to 2 kHz and integrate the input density by trapezoids.
-* ngspice's own inoise_total reads 12% high on this steep gain at 20 points a decade
-* and turns to nan on some fine grids.
+* sweep the loop filter's noise from 10 Hz to 2 kHz
 noise v(yp,yn) vdiff dec 200 10 2k
 setplot noise1
-let f = real(frequency)
-let density = inoise_spectrum*inoise_spectrum
-let n = length(f)
-let input_uvrms = 1e6*sqrt(mean((density[0,n-2]+density[1,n-1])*(f[1,n-1]-f[0,n-2]))*(n-1)/2)
-if $op_ok = 1
-  print input_uvrms
-else
-  echo "input_uvrms withheld: an OTA output is more than 50 mV from VCM, so .noise would linearise a saturated loop"
-end
+let freq_input = real(frequency)
+let density_input = inoise_spectrum*inoise_spectrum
 
 * OTA1 alone, referred to its own inputs
 noise v(fxp,fxn) vfix dec 200 10 2k
 setplot noise3
-let f = real(frequency)
-let density = inoise_spectrum*inoise_spectrum
-let n = length(f)
-let ota1_input_uvrms = 1e6*sqrt(mean((density[0,n-2]+density[1,n-1])*(f[1,n-1]-f[0,n-2]))*(n-1)/2)
-print ota1_input_uvrms
+let freq_ota1_input = real(frequency)
+let density_ota1_input = inoise_spectrum*inoise_spectrum
+let freq_input = noise1.freq_input
+let density_input = noise1.density_input
+
+* integrate both, the loop filter only from a linear operating point
+if $op_ok = 1
+  set noise_figures = ( input ota1_input )
+else
+  echo "input_uvrms withheld: an OTA output is more than 50 mV from VCM, so .noise would linearise a saturated loop"
+  set noise_figures = ( ota1_input )
+end
+.endc
+.include $ROOT/benches/measure_noise.inc
+.control
 
 * Compare one Ru with an ideal resistor. For a flat resistor the product of
 * integrated output and input noise is 4kT times the bandwidth.

@@ -1,13 +1,17 @@
 Loop gain of the two integrators and their common-mode loops
 
+* OTA1 and OTA2 come from copies of their cell netlists, made by make netlist, with a Tian
+* probe between CMS and the CMFB gate that reads it. Every change to a cell reaches them.
+.include $ROOT/build/netlist/ota1_probed.spice
+.include $ROOT/build/netlist/ota2_probed.spice
+
 * MIM unit sides of C1 and C2, the same values as in the loop filter
 .param c1_unit_side=30.109 c2_unit_side=27.236
 
-* supplies, reference and bias
+* supplies, reference, ladder and bias
 vdd vdd 0 {vdd}
 vref vref 0 {vref}
-vcm1 vcm1 0 dc 0.45 ac 0
-vcm2 vcm2 0 dc 0.45 ac 0
+xladder vref 0 vcm tp1 tp2 tp3 tn1 tn2 tn3 ladder
 xbias vdd 0 pb nb bias
 
 * input at -60 mV, which balances the quiescent code c = -1
@@ -16,15 +20,29 @@ vdiff diff 0 -0.06
 einp sinp cmi diff 0 0.5
 einn sinn cmi diff 0 -0.5
 
-* Trim the input until y is centred. The servo pole is far below 1e-9 Hz,
+* Targets for the differential outputs of OTA1 and OTA2: 0 at balance, +-0.5 V (+-0.25 V a side)
+* at the ends of the swing.
+vtarget1 target1 0 dc 0
+vtarget2 target2 0 dc 0
+
+* Trim the input until x1 meets its target. The servo pole is far below 1e-9 Hz,
 * so it sets the operating point and is absent from the loop gains.
-esx srvx 0 yp yn 1
+bsx srvx 0 v=v(x1p)-v(x1n)-v(target1)
 rsrv srvx srv 1g noisy=0
 csrv srv 0 1
 esp tinp sinp srv 0 -0.5
 esn tinn sinn srv 0 0.5
 rsp tinp inp 1k
 rsn tinn inn 1k
+
+* Pull y to its target with a current at the second virtual grounds, which also carries
+* x1/R2 away when x1 is off centre. Same slow servo, absent from the loop gains. The current
+* is limited to 100 nA, because an unlimited one drags the operating point below ground.
+bsy srvyx 0 v=v(yp)-v(yn)-v(target2)
+rsry srvyx srvy 1g noisy=0
+csry srvy 0 1
+byp vg2p 0 i=1e-7*tanh(v(srvy)/1e-3)
+byn vg2n 0 i=-1e-7*tanh(v(srvy)/1e-3)
 
 * input resistors
 XRINP_0 vg1p inp 0 sky130_fd_pr__res_high_po W=0.35 L=3010 mult=1 m=1
@@ -80,8 +98,8 @@ vt5b t5b 0 {vdd}
 vt6 t6 0 0
 vt6b t6b 0 {vdd}
 
-* first integrator, probe between OTA1 and its loads
-xota1 vdd 0 vg1p vg1n a1p a1n vcm1 pb ota1
+* first integrator, probe between OTA1 and its loads; the CMFB probe is inside the OTA
+xota1 vdd 0 vg1p vg1n a1p a1n vcm pb ota1_probed
 vt1p x1p a1p dc 0 ac 0
 vt1n x1n a1n dc 0 ac 0
 it1p 0 a1p dc 0 ac 0
@@ -116,8 +134,8 @@ XR2P_1 vg2p r2p 0 sky130_fd_pr__res_high_po W=0.35 L=3010 mult=1 m=1
 XR2N_0 r2n x1n 0 sky130_fd_pr__res_high_po W=0.35 L=3010 mult=1 m=1
 XR2N_1 vg2n r2n 0 sky130_fd_pr__res_high_po W=0.35 L=3010 mult=1 m=1
 
-* second integrator, probe between OTA2 and its loads
-xota2 vdd 0 vg2p vg2n a2p a2n vcm2 pb ota2
+* second integrator, probe between OTA2 and its loads; the CMFB probe is inside the OTA
+xota2 vdd 0 vg2p vg2n a2p a2n vcm pb ota2_probed
 vt2p yp a2p dc 0 ac 0
 vt2n yn a2n dc 0 ac 0
 it2p 0 a2p dc 0 ac 0
@@ -163,100 +181,125 @@ rb2n vg2n yp 100g noisy=0
 
 .control
 set num_threads=1
+set loops = ( ota1 ota2 cm1 cm2 )
+set points = ( balance high low )
+set linear = 1
+let point_index = 0
 
-* check that every OTA output sits within 50 mV of VCM
-op
-let x1p_dc = v(x1p)
-let x1n_dc = v(x1n)
-let yp_dc = v(yp)
-let yn_dc = v(yn)
-let op_ok = (abs(x1p_dc-v(vcm1)) lt 0.05) * (abs(x1n_dc-v(vcm1)) lt 0.05) * (abs(yp_dc-v(vcm2)) lt 0.05) * (abs(yn_dc-v(vcm2)) lt 0.05)
-echo "OTA1 outputs $&x1p_dc $&x1n_dc V, OTA2 outputs $&yp_dc $&yn_dc V"
-if op_ok = 0
-  echo "no phase margins: an OTA output is more than 50 mV from VCM, so the loops are not linear"
-  quit
+* Every operating point runs the four loops in the order that the measurement expects.
+foreach point $points
+  let point_index = point_index + 1
+  let swing = 0.5*(point_index eq 2) - 0.5*(point_index eq 3)
+  alter vtarget1 dc = $&swing
+  alter vtarget2 dc = $&swing
+
+  * check that every OTA output sits within 50 mV of its target
+  op
+  let x1p_dc = v(x1p)
+  let x1n_dc = v(x1n)
+  let yp_dc = v(yp)
+  let yn_dc = v(yn)
+  let vcm_dc = v(vcm)
+  let point_ok = (abs(x1p_dc-vcm_dc-swing/2) lt 0.05) * (abs(x1n_dc-vcm_dc+swing/2) lt 0.05) * (abs(yp_dc-vcm_dc-swing/2) lt 0.05) * (abs(yn_dc-vcm_dc+swing/2) lt 0.05)
+  echo "$point: VCM $&vcm_dc V, OTA1 outputs $&x1p_dc $&x1n_dc V, OTA2 outputs $&yp_dc $&yn_dc V"
+  if point_ok = 0
+    echo "$point: an OTA output is more than 50 mV from its target, so the loops are not linear there"
+    set linear = 0
+  end
+
+  * OTA1 input and output for its offset and gain
+  let input_diff = v(vg1p) - v(vg1n)
+  let output_diff = x1p_dc - x1n_dc
+  set input_{$point} = "$&input_diff"
+  set output_{$point} = "$&output_diff"
+
+  * differential loop of the first integrator
+  alter @vt1p[acmag] = 1
+  alter @vt1n[acmag] = 1
+  alter @vt1n[acphase] = 180
+  ac dec 20 0.01 100meg
+  alter @vt1p[acmag] = 0
+  alter @vt1n[acmag] = 0
+  let up = v(a1p) - v(a1n)
+  let down = v(x1p) - v(x1n)
+  alter @it1p[acmag] = 1
+  alter @it1n[acmag] = 1
+  alter @it1n[acphase] = 180
+  ac dec 20 0.01 100meg
+  alter @it1p[acmag] = 0
+  alter @it1n[acmag] = 0
+  let probe = (i(vt1p) - i(vt1n))/2
+
+  * differential loop of the second integrator
+  alter @vt2p[acmag] = 1
+  alter @vt2n[acmag] = 1
+  alter @vt2n[acphase] = 180
+  ac dec 20 0.01 100meg
+  alter @vt2p[acmag] = 0
+  alter @vt2n[acmag] = 0
+  let up = v(a2p) - v(a2n)
+  let down = v(yp) - v(yn)
+  alter @it2p[acmag] = 1
+  alter @it2n[acmag] = 1
+  alter @it2n[acphase] = 180
+  ac dec 20 0.01 100meg
+  alter @it2p[acmag] = 0
+  alter @it2n[acmag] = 0
+  let probe = (i(vt2p) - i(vt2n))/2
+
+  * common-mode loops, broken between the sensed common mode and the CMFB gate
+  alter @v.xota1.vprobe[acmag] = 1
+  ac dec 20 0.01 100meg
+  alter @v.xota1.vprobe[acmag] = 0
+  let up = v(xota1.cms)
+  let down = v(xota1.cmsg)
+  alter @i.xota1.iprobe[acmag] = 1
+  ac dec 20 0.01 100meg
+  alter @i.xota1.iprobe[acmag] = 0
+  let probe = i(v.xota1.vprobe)
+
+  alter @v.xota2.vprobe[acmag] = 1
+  ac dec 20 0.01 100meg
+  alter @v.xota2.vprobe[acmag] = 0
+  let up = v(xota2.cms)
+  let down = v(xota2.cmsg)
+  alter @i.xota2.iprobe[acmag] = 1
+  ac dec 20 0.01 100meg
+  alter @i.xota2.iprobe[acmag] = 0
+  let probe = i(v.xota2.vprobe)
 end
+.endc
+.include $ROOT/benches/measure_stability.inc
+.control
 
-* Tian's method: voltage then current injection at each probe, T = (Tv Ti - 1) / (Tv + Ti + 2).
-* The phase at the last unity crossing is wrapped into (-360, 0] before the margin is taken.
+* OTA1 gain over the last 50 mV a side at each end of the swing, which needs a tight tolerance
+option reltol=1e-6
+let point_index = 0
+foreach point inner_high inner_low
+  let point_index = point_index + 1
+  let swing = 0.4*(point_index eq 1) - 0.4*(point_index eq 2)
+  alter vtarget1 dc = $&swing
+  alter vtarget2 dc = $&swing
+  op
+  let input_diff = v(vg1p) - v(vg1n)
+  let output_diff = v(x1p) - v(x1n)
+  set input_{$point} = "$&input_diff"
+  set output_{$point} = "$&output_diff"
+end
+let gain_high = ($output_high - $output_inner_high)/($input_high - $input_inner_high)
+let gain_low = ($output_low - $output_inner_low)/($input_low - $input_inner_low)
+print gain_high gain_low
 
-* differential loop of the first integrator
-alter @vt1p[acmag] = 1
-alter @vt1n[acmag] = 1
-alter @vt1n[acphase] = 180
-ac dec 20 0.01 100meg
-alter @vt1p[acmag] = 0
-alter @vt1n[acmag] = 0
-alter @it1p[acmag] = 1
-alter @it1n[acmag] = 1
-alter @it1n[acphase] = 180
-ac dec 20 0.01 100meg
-alter @it1p[acmag] = 0
-alter @it1n[acmag] = 0
-let tv = -(ac1.v(a1p)-ac1.v(a1n))/(ac1.v(x1p)-ac1.v(x1n))
-let idm = (i(vt1p)-i(vt1n))/2
-let ti = -(1+idm)/idm
-let loop = (tv*ti-1)/(tv+ti+2)
-let loopmag = abs(loop)
-let loopph = 180/pi*cph(loop)
-meas ac fu_ota1 when loopmag=1 fall=last
-meas ac ph_ota1 find loopph at=fu_ota1
-let pm_ota1_deg = 180+ph_ota1-360*ceil(ph_ota1/360)
-echo "loop ota1: unity gain at $&fu_ota1 Hz"
-print pm_ota1_deg
-
-* differential loop of the second integrator
-alter @vt2p[acmag] = 1
-alter @vt2n[acmag] = 1
-alter @vt2n[acphase] = 180
-ac dec 20 0.01 100meg
-alter @vt2p[acmag] = 0
-alter @vt2n[acmag] = 0
-alter @it2p[acmag] = 1
-alter @it2n[acmag] = 1
-alter @it2n[acphase] = 180
-ac dec 20 0.01 100meg
-alter @it2p[acmag] = 0
-alter @it2n[acmag] = 0
-let tv = -(ac3.v(a2p)-ac3.v(a2n))/(ac3.v(yp)-ac3.v(yn))
-let idm = (i(vt2p)-i(vt2n))/2
-let ti = -(1+idm)/idm
-let loop = (tv*ti-1)/(tv+ti+2)
-let loopmag = abs(loop)
-let loopph = 180/pi*cph(loop)
-meas ac fu_ota2 when loopmag=1 fall=last
-meas ac ph_ota2 find loopph at=fu_ota2
-let pm_ota2_deg = 180+ph_ota2-360*ceil(ph_ota2/360)
-echo "loop ota2: unity gain at $&fu_ota2 Hz"
-print pm_ota2_deg
-
-* Common-mode loops. The CMFB pair sees VCM and the sensed output common mode (CMS)
-* on matched gates, so v(cms)/v(vcm) = T/(1+T) and T = h/(1-h).
-alter @vcm1[acmag] = 1
-ac dec 20 0.01 100meg
-alter @vcm1[acmag] = 0
-let h = v(xota1.cms)/v(vcm1)
-let loop = h/(1-h)
-let loopmag = abs(loop)
-let loopph = 180/pi*cph(loop)
-meas ac fu_cm1 when loopmag=1 fall=last
-meas ac ph_cm1 find loopph at=fu_cm1
-let pm_cm1_deg = 180+ph_cm1-360*ceil(ph_cm1/360)
-echo "loop cm1: unity gain at $&fu_cm1 Hz"
-print pm_cm1_deg
-
-alter @vcm2[acmag] = 1
-ac dec 20 0.01 100meg
-alter @vcm2[acmag] = 0
-let h = v(xota2.cms)/v(vcm2)
-let loop = h/(1-h)
-let loopmag = abs(loop)
-let loopph = 180/pi*cph(loop)
-meas ac fu_cm2 when loopmag=1 fall=last
-meas ac ph_cm2 find loopph at=fu_cm2
-let pm_cm2_deg = 180+ph_cm2-360*ceil(ph_cm2/360)
-echo "loop cm2: unity gain at $&fu_cm2 Hz"
-print pm_cm2_deg
-
+* offset and A0 only from linear operating points
+if $linear = 1
+  let ota1_offset_mv = abs($input_balance)*1000
+  let gain = gain_high
+  if gain_low < gain
+    let gain = gain_low
+  end
+  let ota1_a0_db = 20*log10(gain)
+  print ota1_offset_mv
+  print ota1_a0_db
+end
 .endc
 .end

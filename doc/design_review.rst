@@ -67,3 +67,78 @@ The plan was reviewed before any circuit was designed. The reviewers worked conc
      - minor
      - OTA2 runs at 4 uA, the ladder at 0.5 uA, and the C_V1 neutral level comes from the decoupled ladder centre.
      - ``power`` and ``power_stretch`` rows
+
+Review of the first transistor landing
+--------------------------------------
+
+The landed circuits were read device by device, and short block testbenches and whole-modulator dc runs were made at inputs and corners that the sign-off had not run. Each finding is listed with the case as it was measured.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - With trapezoidal integration and a 10 ns step bound, latched code bits changed state in the middle of a clock period in 4 to 24 of 99 clocks of every dc run. The dc measurement read the codes before the rise and never saw it, but the DAC did.
+     - blocking
+     - The dc, sine and overload measurements void a run in which any latched bit crosses its logic threshold later than 20 ns after the CLK fall that opens its DAC window, and print the count as ``code_flips``. The solver settings were chosen by comparing 30 clocks of a dc run with the same clocks at a 1 ns step bound (see the solver comparison in the README).
+     - known-answer tests of the window check (a flip in either direction, early and late in a window, inside and outside the 20 ns guard); the ``solver`` testbench; ``dc_code`` and function rows
+   * - R13
+     - The StrongARMs were slowed for the solver (tail W 0.42 L 8, 76 fF on each latch output). At ss_cold decisions took 240 to 726 ns, and the 18 loads cost about 0.7 uW.
+     - serious
+     - comp_pre and comp_sa are fast StrongARMs again, with no load that serves only the solver.
+     - ``decision`` testbench at tt, ss_cold and ff_hot: equal decisions at the production settings and at a 50 ps bound for +-10 uV, +-100 uV and +-1 mV
+   * - R14
+     - At ss_cold a 1 mV flash decision ended about 1.71 us after the CLK rise, 50 ns before the fall of a 45% duty clock.
+     - serious
+     - The quantizer delays were shortened so that every decision is done well within 1 us of the rise at ss_cold.
+     - ``decision_margin`` row of the project's own configuration (at least 0.5 us at every corner), from the ``timing`` testbench with a 45% duty clock
+   * - R15
+     - The startup testbench compared the bias current with its own final value, so a bias that never started (18 pA) still passed, and nothing showed a restart after the supply dipped.
+     - serious
+     - settle_us is printed only when the final current lies within 0.5 to 2 uA and PB and NB within their windows, the start-up device's steady current is printed and held at 1 nA, and a dip of VDD to 0.5 V for 10 us follows the ramp. The one-shot start-up restarts after the dip, so it was kept.
+     - ``startup`` row; known-answer decks of the settle rule
+   * - R16
+     - stf2 drove y from an ideal source through 1 kOhm, and stability took VCM from an ideal source, although VCM is the ladder centre. Margins were taken only near balance.
+     - serious
+     - stf2 drives y from OTA2 with R2, C2 and Rz. stability takes VCM from the ladder and reports the worst of balance and +-0.25 V per side, with OTA1's offset and A0 at the swing.
+     - ``stf2_error`` and stability rows
+   * - R17
+     - The common-mode margins came from T = h/(1 - h), which holds only with an ideal CMFB tail.
+     - serious
+     - Each common-mode loop is broken in its CMFB sense path by a Tian probe, in copies of the OTA netlists that the build makes from the schematics.
+     - ``stability_cm1`` and ``stability_cm2``; the ``cmfb_sense`` fault
+   * - R18
+     - The measurements written in ngspice control blocks had no tests.
+     - serious
+     - Each measurement is an include that the testbench and its known-answer decks in ``tests/cases`` share.
+     - ``tests/test_benches.py``, ``tests/test_quantizer_benches.py``, ``tests/test_core.py``
+   * - R19
+     - On the CLK fall, C_V1's neutral switch closed about 60 ps before its drive opened at ff_hot.
+     - minor
+     - The neutral switch is gated by the drive state, so it breaks before the drive makes on both edges.
+     - ``switching`` testbench; ``stf2_error`` at three corners
+   * - R20
+     - quant_timing had 80 and residue_array 38 minimum-length PMOS, which leak about 75 nA each at ff_hot.
+     - minor
+     - PMOS that leak are L = 0.3 um or longer.
+     - idle supply current at ff_hot from a transient, recorded in the design notes
+   * - R21
+     - dc_post accepted a run that stopped after 64 of its 99 windows.
+     - minor
+     - dc_post requires all 99 windows.
+     - truncated-run test of the dc measurement
+   * - R22
+     - An input beyond full scale rails both integrators, and the code takes tens of clocks to settle after it returns.
+     - minor
+     - The recovery time is measured and recorded.
+     - ``overload`` testbench (50 clocks at 1.2 of half FS, then 0.5), recorded in the README
+   * - R23
+     - A whole-modulator clock took 5.2 to 9.5 s against 3 s, the sine run 27 minutes and CI 46 minutes.
+     - serious
+     - The solver bound is placed only where decisions need it, and only the nodes that are read are saved.
+     - time per clock and CI time in the README

@@ -92,15 +92,16 @@ C {lab_pin.sym} -380 30 0 1 {name=l41 lab=VSS}
 C {lab_pin.sym} -380 0 0 1 {name=l42 lab=VSS}
 T {clock inverter} -420 -180 0 0 0.2 0.2 {}
 T {PMOS at L = 0.3 in the logic, because L = 0.15 leaks 75 nA at ff_hot.} -420 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M0 W=0.42 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M0 W=0.6 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 -170 0 1 {name=l43 lab=TAIL}
-C {lab_pin.sym} -20 -200 0 0 {name=l44 lab=CLKB}
+C {lab_pin.sym} -20 -200 0 0 {name=l44 lab=CLKBT}
 C {lab_pin.sym} 20 -230 0 1 {name=l45 lab=VDD}
 C {lab_pin.sym} 20 -200 0 1 {name=l46 lab=VDD}
-T {tail switch, about 1 uA: slow integration, low kickback} 60 -220 0 0 0.2 0.2 {}
+T {tail switch, W 0.6 L 0.5} 60 -220 0 0 0.2 0.2 {}
+T {A stronger tail decides faster but lets more latch offset reach the input.} 60 -200 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} -200 -50 0 0 {name=M1 W=1.0 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -118,7 +119,7 @@ C {lab_pin.sym} 220 -20 0 1 {name=l51 lab=Y}
 C {lab_pin.sym} 180 -50 0 0 {name=l52 lab=AN}
 C {lab_pin.sym} 220 -80 0 1 {name=l53 lab=TAIL}
 C {lab_pin.sym} 220 -50 0 1 {name=l54 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} -200 100 0 0 {name=M5 W=2.0 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} -200 100 0 0 {name=M5 W=1.4 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -126,7 +127,7 @@ C {lab_pin.sym} -180 130 0 1 {name=l55 lab=OUTX}
 C {lab_pin.sym} -220 100 0 0 {name=l56 lab=OUTY}
 C {lab_pin.sym} -180 70 0 1 {name=l57 lab=X}
 C {lab_pin.sym} -180 100 0 1 {name=l58 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 200 100 0 0 {name=M6 W=2.0 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 200 100 0 0 {name=M6 W=1.4 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -134,7 +135,7 @@ C {lab_pin.sym} 220 130 0 1 {name=l59 lab=OUTY}
 C {lab_pin.sym} 180 100 0 0 {name=l60 lab=OUTX}
 C {lab_pin.sym} 220 70 0 1 {name=l61 lab=Y}
 C {lab_pin.sym} 220 100 0 1 {name=l62 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} -200 250 0 0 {name=M7 W=1.0 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -200 250 0 0 {name=M7 W=0.7 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -142,7 +143,7 @@ C {lab_pin.sym} -180 220 0 1 {name=l63 lab=OUTX}
 C {lab_pin.sym} -220 250 0 0 {name=l64 lab=OUTY}
 C {lab_pin.sym} -180 280 0 1 {name=l65 lab=VSS}
 C {lab_pin.sym} -180 250 0 1 {name=l66 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 250 0 0 {name=M8 W=1.0 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 200 250 0 0 {name=M8 W=0.7 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -197,71 +198,6 @@ C {lab_pin.sym} 630 100 0 0 {name=l92 lab=CLKB}
 C {lab_pin.sym} 670 130 0 1 {name=l93 lab=VSS}
 C {lab_pin.sym} 670 100 0 1 {name=l94 lab=VSS}
 T {reset to VSS while CLK is low} 500 -130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 950 -100 0 0 {name=M13 W=0.84 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 970 -70 0 1 {name=l95 lab=SETN}
-C {lab_pin.sym} 930 -100 0 0 {name=l96 lab=OUTX}
-C {lab_pin.sym} 970 -130 0 1 {name=l97 lab=VDD}
-C {lab_pin.sym} 970 -100 0 1 {name=l98 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 950 0 0 0 {name=M14 W=0.84 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 970 30 0 1 {name=l99 lab=Q}
-C {lab_pin.sym} 930 0 0 0 {name=l100 lab=QB}
-C {lab_pin.sym} 970 -30 0 1 {name=l101 lab=SETN}
-C {lab_pin.sym} 970 0 0 1 {name=l102 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 950 120 0 0 {name=M15 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 970 90 0 1 {name=l103 lab=Q}
-C {lab_pin.sym} 930 120 0 0 {name=l104 lab=OUTX}
-C {lab_pin.sym} 970 150 0 1 {name=l105 lab=VSS}
-C {lab_pin.sym} 970 120 0 1 {name=l106 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 120 0 0 {name=M16 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1120 90 0 1 {name=l107 lab=Q}
-C {lab_pin.sym} 1080 120 0 0 {name=l108 lab=QB}
-C {lab_pin.sym} 1120 150 0 1 {name=l109 lab=VSS}
-C {lab_pin.sym} 1120 120 0 1 {name=l110 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -100 0 0 {name=M17 W=0.84 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1320 -70 0 1 {name=l111 lab=RSTN}
-C {lab_pin.sym} 1280 -100 0 0 {name=l112 lab=OUTY}
-C {lab_pin.sym} 1320 -130 0 1 {name=l113 lab=VDD}
-C {lab_pin.sym} 1320 -100 0 1 {name=l114 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=M18 W=0.84 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1320 30 0 1 {name=l115 lab=QB}
-C {lab_pin.sym} 1280 0 0 0 {name=l116 lab=Q}
-C {lab_pin.sym} 1320 -30 0 1 {name=l117 lab=RSTN}
-C {lab_pin.sym} 1320 0 0 1 {name=l118 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 120 0 0 {name=M19 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1320 90 0 1 {name=l119 lab=QB}
-C {lab_pin.sym} 1280 120 0 0 {name=l120 lab=OUTY}
-C {lab_pin.sym} 1320 150 0 1 {name=l121 lab=VSS}
-C {lab_pin.sym} 1320 120 0 1 {name=l122 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1450 120 0 0 {name=M22 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1470 90 0 1 {name=l123 lab=QB}
-C {lab_pin.sym} 1430 120 0 0 {name=l124 lab=Q}
-C {lab_pin.sym} 1470 150 0 1 {name=l125 lab=VSS}
-C {lab_pin.sym} 1470 120 0 1 {name=l126 lab=VSS}
-T {NOR set-reset latch, holds through reset} 950 -180 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -600 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -600 -560 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -600 -520 0 0 {name=p3 lab=CLK}
@@ -272,11 +208,137 @@ C {ipin.sym} -600 -360 0 0 {name=p7 lab=REFN}
 C {ipin.sym} -600 -320 0 0 {name=p8 lab=PB}
 C {opin.sym} -600 -280 0 0 {name=p9 lab=Q}
 C {opin.sym} -600 -240 0 0 {name=p10 lab=QB}
-T {latch loads, 76 fF each} 1400 140 0 0 0.2 0.2 {}
-T {With the weak tail they keep regeneration slow enough that a 10 ns solver step resolves 0.5 mV at every corner.} 1400 165 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 250 0 0 {name=CLX model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1400 220 0 1 {name=lmx1 lab=OUTX}
-C {lab_pin.sym} 1400 280 0 1 {name=lmx2 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 250 0 0 {name=CLY model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1500 220 0 1 {name=lmy1 lab=OUTY}
-C {lab_pin.sym} 1500 280 0 1 {name=lmy2 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 950 -100 0 0 {name=M13 W=0.84 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 970 -70 0 1 {name=lq130 lab=OUTXB}
+C {lab_pin.sym} 930 -100 0 0 {name=lq131 lab=OUTX}
+C {lab_pin.sym} 970 -130 0 1 {name=lq132 lab=VDD}
+C {lab_pin.sym} 970 -100 0 1 {name=lq133 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 950 0 0 0 {name=M15 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 970 -30 0 1 {name=lq150 lab=OUTXB}
+C {lab_pin.sym} 930 0 0 0 {name=lq151 lab=OUTX}
+C {lab_pin.sym} 970 30 0 1 {name=lq152 lab=VSS}
+C {lab_pin.sym} 970 0 0 1 {name=lq153 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -100 0 0 {name=M17 W=0.84 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1120 -70 0 1 {name=lq170 lab=OUTYB}
+C {lab_pin.sym} 1080 -100 0 0 {name=lq171 lab=OUTY}
+C {lab_pin.sym} 1120 -130 0 1 {name=lq172 lab=VDD}
+C {lab_pin.sym} 1120 -100 0 1 {name=lq173 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=M19 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1120 -30 0 1 {name=lq190 lab=OUTYB}
+C {lab_pin.sym} 1080 0 0 0 {name=lq191 lab=OUTY}
+C {lab_pin.sym} 1120 30 0 1 {name=lq192 lab=VSS}
+C {lab_pin.sym} 1120 0 0 1 {name=lq193 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -100 0 0 {name=M14 W=0.84 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1320 -70 0 1 {name=lq140 lab=QB}
+C {lab_pin.sym} 1280 -100 0 0 {name=lq141 lab=OUTXB}
+C {lab_pin.sym} 1320 -130 0 1 {name=lq142 lab=VDD}
+C {lab_pin.sym} 1320 -100 0 1 {name=lq143 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1450 -100 0 0 {name=M16 W=0.84 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1470 -70 0 1 {name=lq160 lab=QB}
+C {lab_pin.sym} 1430 -100 0 0 {name=lq161 lab=Q}
+C {lab_pin.sym} 1470 -130 0 1 {name=lq162 lab=VDD}
+C {lab_pin.sym} 1470 -100 0 1 {name=lq163 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=M18 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1320 -30 0 1 {name=lq180 lab=QB}
+C {lab_pin.sym} 1280 0 0 0 {name=lq181 lab=OUTXB}
+C {lab_pin.sym} 1320 30 0 1 {name=lq182 lab=MQB}
+C {lab_pin.sym} 1320 0 0 1 {name=lq183 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 100 0 0 {name=M22 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1320 70 0 1 {name=lq220 lab=MQB}
+C {lab_pin.sym} 1280 100 0 0 {name=lq221 lab=Q}
+C {lab_pin.sym} 1320 130 0 1 {name=lq222 lab=VSS}
+C {lab_pin.sym} 1320 100 0 1 {name=lq223 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -100 0 0 {name=M29 W=0.84 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1620 -70 0 1 {name=lq290 lab=Q}
+C {lab_pin.sym} 1580 -100 0 0 {name=lq291 lab=OUTYB}
+C {lab_pin.sym} 1620 -130 0 1 {name=lq292 lab=VDD}
+C {lab_pin.sym} 1620 -100 0 1 {name=lq293 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1750 -100 0 0 {name=M30 W=0.84 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1770 -70 0 1 {name=lq300 lab=Q}
+C {lab_pin.sym} 1730 -100 0 0 {name=lq301 lab=QB}
+C {lab_pin.sym} 1770 -130 0 1 {name=lq302 lab=VDD}
+C {lab_pin.sym} 1770 -100 0 1 {name=lq303 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=M31 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1620 -30 0 1 {name=lq310 lab=Q}
+C {lab_pin.sym} 1580 0 0 0 {name=lq311 lab=OUTYB}
+C {lab_pin.sym} 1620 30 0 1 {name=lq312 lab=MQ}
+C {lab_pin.sym} 1620 0 0 1 {name=lq313 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 100 0 0 {name=M32 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1620 70 0 1 {name=lq320 lab=MQ}
+C {lab_pin.sym} 1580 100 0 0 {name=lq321 lab=QB}
+C {lab_pin.sym} 1620 130 0 1 {name=lq322 lab=VSS}
+C {lab_pin.sym} 1620 100 0 1 {name=lq323 lab=VSS}
+T {output inverters} 950 160 0 0 0.2 0.2 {}
+T {NAND set-reset latch, holds through reset} 1300 160 0 0 0.2 0.2 {}
+T {The inverters give OUTX and OUTY the same load in every cycle. Driven directly, the latch} 950 190 0 0 0.15 0.15 {}
+T {gates loaded them by the previous code, which flipped decisions below about 20 uV.} 950 210 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1000 -100 0 0 {name=M33 W=0.84 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} -980 -70 0 1 {name=lt330 lab=CLKD}
+C {lab_pin.sym} -1020 -100 0 0 {name=lt331 lab=CLKB}
+C {lab_pin.sym} -980 -130 0 1 {name=lt332 lab=VDD}
+C {lab_pin.sym} -980 -100 0 1 {name=lt333 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -1000 0 0 0 {name=M34 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} -980 -30 0 1 {name=lt340 lab=CLKD}
+C {lab_pin.sym} -1020 0 0 0 {name=lt341 lab=CLKB}
+C {lab_pin.sym} -980 30 0 1 {name=lt342 lab=VSS}
+C {lab_pin.sym} -980 0 0 1 {name=lt343 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} -850 -100 0 0 {name=M35 W=0.84 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} -830 -70 0 1 {name=lt350 lab=CLKBT}
+C {lab_pin.sym} -870 -100 0 0 {name=lt351 lab=CLKD}
+C {lab_pin.sym} -830 -130 0 1 {name=lt352 lab=VDD}
+C {lab_pin.sym} -830 -100 0 1 {name=lt353 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -850 0 0 0 {name=M36 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} -830 -30 0 1 {name=lt360 lab=CLKBT}
+C {lab_pin.sym} -870 0 0 0 {name=lt361 lab=CLKD}
+C {lab_pin.sym} -830 30 0 1 {name=lt362 lab=VSS}
+C {lab_pin.sym} -830 0 0 1 {name=lt363 lab=VSS}
+T {tail clock, two inverters after CLKB} -1000 -180 0 0 0.2 0.2 {}
+T {The reset switches open before the tail turns on, so their mismatch does not reach the decision.} -1000 70 0 0 0.15 0.15 {}

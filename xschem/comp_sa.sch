@@ -23,15 +23,16 @@ C {lab_pin.sym} -380 -270 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} -380 -300 0 1 {name=l8 lab=VSS}
 T {clock inverter} -420 -480 0 0 0.2 0.2 {}
 T {PMOS at L = 0.3 in the logic, because L = 0.15 leaks 75 nA at ff_hot.} -420 -540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -500 0 0 {name=M0 W=0.42 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 -500 0 0 {name=M0 W=0.6 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 -470 0 1 {name=l9 lab=TAIL}
-C {lab_pin.sym} -20 -500 0 0 {name=l10 lab=CLKB}
+C {lab_pin.sym} -20 -500 0 0 {name=l10 lab=CLKBT}
 C {lab_pin.sym} 20 -530 0 1 {name=l11 lab=VDD}
 C {lab_pin.sym} 20 -500 0 1 {name=l12 lab=VDD}
-T {tail switch, about 1 uA: slow integration, low kickback} 60 -520 0 0 0.2 0.2 {}
+T {tail switch, W 0.6 L 0.5} 60 -520 0 0 0.2 0.2 {}
+T {A stronger tail decides faster but lets more latch offset reach the input.} 60 -500 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} -200 -350 0 0 {name=M1 W=2.0 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -66,7 +67,7 @@ C {lab_pin.sym} 220 -170 0 1 {name=l25 lab=Y}
 C {lab_pin.sym} 180 -200 0 0 {name=l26 lab=REFP}
 C {lab_pin.sym} 220 -230 0 1 {name=l27 lab=TAIL}
 C {lab_pin.sym} 220 -200 0 1 {name=l28 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} -200 -50 0 0 {name=M5 W=2.0 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} -200 -50 0 0 {name=M5 W=1.4 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -74,7 +75,7 @@ C {lab_pin.sym} -180 -20 0 1 {name=l29 lab=OUTX}
 C {lab_pin.sym} -220 -50 0 0 {name=l30 lab=OUTY}
 C {lab_pin.sym} -180 -80 0 1 {name=l31 lab=X}
 C {lab_pin.sym} -180 -50 0 1 {name=l32 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -50 0 0 {name=M6 W=2.0 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 200 -50 0 0 {name=M6 W=1.4 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -82,7 +83,7 @@ C {lab_pin.sym} 220 -20 0 1 {name=l33 lab=OUTY}
 C {lab_pin.sym} 180 -50 0 0 {name=l34 lab=OUTX}
 C {lab_pin.sym} 220 -80 0 1 {name=l35 lab=Y}
 C {lab_pin.sym} 220 -50 0 1 {name=l36 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} -200 100 0 0 {name=M7 W=1.0 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -200 100 0 0 {name=M7 W=0.7 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -90,7 +91,7 @@ C {lab_pin.sym} -180 70 0 1 {name=l37 lab=OUTX}
 C {lab_pin.sym} -220 100 0 0 {name=l38 lab=OUTY}
 C {lab_pin.sym} -180 130 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} -180 100 0 1 {name=l40 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=M8 W=1.0 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=M8 W=0.7 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -145,71 +146,6 @@ C {lab_pin.sym} 630 -200 0 0 {name=l66 lab=CLKB}
 C {lab_pin.sym} 670 -170 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 670 -200 0 1 {name=l68 lab=VSS}
 T {reset to VSS while CLK is low} 500 -430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 950 -400 0 0 {name=M13 W=0.84 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 970 -370 0 1 {name=l69 lab=SETN}
-C {lab_pin.sym} 930 -400 0 0 {name=l70 lab=OUTX}
-C {lab_pin.sym} 970 -430 0 1 {name=l71 lab=VDD}
-C {lab_pin.sym} 970 -400 0 1 {name=l72 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 950 -300 0 0 {name=M14 W=0.84 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 970 -270 0 1 {name=l73 lab=Q}
-C {lab_pin.sym} 930 -300 0 0 {name=l74 lab=QB}
-C {lab_pin.sym} 970 -330 0 1 {name=l75 lab=SETN}
-C {lab_pin.sym} 970 -300 0 1 {name=l76 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 950 -180 0 0 {name=M15 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 970 -210 0 1 {name=l77 lab=Q}
-C {lab_pin.sym} 930 -180 0 0 {name=l78 lab=OUTX}
-C {lab_pin.sym} 970 -150 0 1 {name=l79 lab=VSS}
-C {lab_pin.sym} 970 -180 0 1 {name=l80 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -180 0 0 {name=M16 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1120 -210 0 1 {name=l81 lab=Q}
-C {lab_pin.sym} 1080 -180 0 0 {name=l82 lab=QB}
-C {lab_pin.sym} 1120 -150 0 1 {name=l83 lab=VSS}
-C {lab_pin.sym} 1120 -180 0 1 {name=l84 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -400 0 0 {name=M17 W=0.84 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1320 -370 0 1 {name=l85 lab=RSTN}
-C {lab_pin.sym} 1280 -400 0 0 {name=l86 lab=OUTY}
-C {lab_pin.sym} 1320 -430 0 1 {name=l87 lab=VDD}
-C {lab_pin.sym} 1320 -400 0 1 {name=l88 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -300 0 0 {name=M18 W=0.84 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1320 -270 0 1 {name=l89 lab=QB}
-C {lab_pin.sym} 1280 -300 0 0 {name=l90 lab=Q}
-C {lab_pin.sym} 1320 -330 0 1 {name=l91 lab=RSTN}
-C {lab_pin.sym} 1320 -300 0 1 {name=l92 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -180 0 0 {name=M19 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1320 -210 0 1 {name=l93 lab=QB}
-C {lab_pin.sym} 1280 -180 0 0 {name=l94 lab=OUTY}
-C {lab_pin.sym} 1320 -150 0 1 {name=l95 lab=VSS}
-C {lab_pin.sym} 1320 -180 0 1 {name=l96 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1450 -180 0 0 {name=M22 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1470 -210 0 1 {name=l97 lab=QB}
-C {lab_pin.sym} 1430 -180 0 0 {name=l98 lab=Q}
-C {lab_pin.sym} 1470 -150 0 1 {name=l99 lab=VSS}
-C {lab_pin.sym} 1470 -180 0 1 {name=l100 lab=VSS}
-T {NOR set-reset latch, holds through reset} 950 -480 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -600 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -600 -560 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -600 -520 0 0 {name=p3 lab=CLK}
@@ -219,11 +155,137 @@ C {ipin.sym} -600 -400 0 0 {name=p6 lab=REFP}
 C {ipin.sym} -600 -360 0 0 {name=p7 lab=REFN}
 C {opin.sym} -600 -320 0 0 {name=p8 lab=Q}
 C {opin.sym} -600 -280 0 0 {name=p9 lab=QB}
-T {latch loads, 76 fF each} 1400 -60 0 0 0.2 0.2 {}
-T {With the weak tail they keep regeneration slow enough that a 10 ns solver step resolves 0.5 mV at every corner.} 1400 -35 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 50 0 0 {name=CLX model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1400 20 0 1 {name=lmx1 lab=OUTX}
-C {lab_pin.sym} 1400 80 0 1 {name=lmx2 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 50 0 0 {name=CLY model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1500 20 0 1 {name=lmy1 lab=OUTY}
-C {lab_pin.sym} 1500 80 0 1 {name=lmy2 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 950 -400 0 0 {name=M13 W=0.84 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 970 -370 0 1 {name=lq130 lab=OUTXB}
+C {lab_pin.sym} 930 -400 0 0 {name=lq131 lab=OUTX}
+C {lab_pin.sym} 970 -430 0 1 {name=lq132 lab=VDD}
+C {lab_pin.sym} 970 -400 0 1 {name=lq133 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 950 -300 0 0 {name=M15 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 970 -330 0 1 {name=lq150 lab=OUTXB}
+C {lab_pin.sym} 930 -300 0 0 {name=lq151 lab=OUTX}
+C {lab_pin.sym} 970 -270 0 1 {name=lq152 lab=VSS}
+C {lab_pin.sym} 970 -300 0 1 {name=lq153 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -400 0 0 {name=M17 W=0.84 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1120 -370 0 1 {name=lq170 lab=OUTYB}
+C {lab_pin.sym} 1080 -400 0 0 {name=lq171 lab=OUTY}
+C {lab_pin.sym} 1120 -430 0 1 {name=lq172 lab=VDD}
+C {lab_pin.sym} 1120 -400 0 1 {name=lq173 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -300 0 0 {name=M19 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1120 -330 0 1 {name=lq190 lab=OUTYB}
+C {lab_pin.sym} 1080 -300 0 0 {name=lq191 lab=OUTY}
+C {lab_pin.sym} 1120 -270 0 1 {name=lq192 lab=VSS}
+C {lab_pin.sym} 1120 -300 0 1 {name=lq193 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -400 0 0 {name=M14 W=0.84 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1320 -370 0 1 {name=lq140 lab=QB}
+C {lab_pin.sym} 1280 -400 0 0 {name=lq141 lab=OUTXB}
+C {lab_pin.sym} 1320 -430 0 1 {name=lq142 lab=VDD}
+C {lab_pin.sym} 1320 -400 0 1 {name=lq143 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1450 -400 0 0 {name=M16 W=0.84 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1470 -370 0 1 {name=lq160 lab=QB}
+C {lab_pin.sym} 1430 -400 0 0 {name=lq161 lab=Q}
+C {lab_pin.sym} 1470 -430 0 1 {name=lq162 lab=VDD}
+C {lab_pin.sym} 1470 -400 0 1 {name=lq163 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -300 0 0 {name=M18 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1320 -330 0 1 {name=lq180 lab=QB}
+C {lab_pin.sym} 1280 -300 0 0 {name=lq181 lab=OUTXB}
+C {lab_pin.sym} 1320 -270 0 1 {name=lq182 lab=MQB}
+C {lab_pin.sym} 1320 -300 0 1 {name=lq183 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -200 0 0 {name=M22 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1320 -230 0 1 {name=lq220 lab=MQB}
+C {lab_pin.sym} 1280 -200 0 0 {name=lq221 lab=Q}
+C {lab_pin.sym} 1320 -170 0 1 {name=lq222 lab=VSS}
+C {lab_pin.sym} 1320 -200 0 1 {name=lq223 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -400 0 0 {name=M29 W=0.84 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1620 -370 0 1 {name=lq290 lab=Q}
+C {lab_pin.sym} 1580 -400 0 0 {name=lq291 lab=OUTYB}
+C {lab_pin.sym} 1620 -430 0 1 {name=lq292 lab=VDD}
+C {lab_pin.sym} 1620 -400 0 1 {name=lq293 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1750 -400 0 0 {name=M30 W=0.84 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1770 -370 0 1 {name=lq300 lab=Q}
+C {lab_pin.sym} 1730 -400 0 0 {name=lq301 lab=QB}
+C {lab_pin.sym} 1770 -430 0 1 {name=lq302 lab=VDD}
+C {lab_pin.sym} 1770 -400 0 1 {name=lq303 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -300 0 0 {name=M31 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1620 -330 0 1 {name=lq310 lab=Q}
+C {lab_pin.sym} 1580 -300 0 0 {name=lq311 lab=OUTYB}
+C {lab_pin.sym} 1620 -270 0 1 {name=lq312 lab=MQ}
+C {lab_pin.sym} 1620 -300 0 1 {name=lq313 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -200 0 0 {name=M32 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1620 -230 0 1 {name=lq320 lab=MQ}
+C {lab_pin.sym} 1580 -200 0 0 {name=lq321 lab=QB}
+C {lab_pin.sym} 1620 -170 0 1 {name=lq322 lab=VSS}
+C {lab_pin.sym} 1620 -200 0 1 {name=lq323 lab=VSS}
+T {output inverters} 950 -140 0 0 0.2 0.2 {}
+T {NAND set-reset latch, holds through reset} 1300 -140 0 0 0.2 0.2 {}
+T {The inverters give OUTX and OUTY the same load in every cycle. Driven directly, the latch} 950 -110 0 0 0.15 0.15 {}
+T {gates loaded them by the previous code, which flipped decisions below about 20 uV.} 950 -90 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1000 -400 0 0 {name=M33 W=0.84 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} -980 -370 0 1 {name=lt330 lab=CLKD}
+C {lab_pin.sym} -1020 -400 0 0 {name=lt331 lab=CLKB}
+C {lab_pin.sym} -980 -430 0 1 {name=lt332 lab=VDD}
+C {lab_pin.sym} -980 -400 0 1 {name=lt333 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -1000 -300 0 0 {name=M34 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} -980 -330 0 1 {name=lt340 lab=CLKD}
+C {lab_pin.sym} -1020 -300 0 0 {name=lt341 lab=CLKB}
+C {lab_pin.sym} -980 -270 0 1 {name=lt342 lab=VSS}
+C {lab_pin.sym} -980 -300 0 1 {name=lt343 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} -850 -400 0 0 {name=M35 W=0.84 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} -830 -370 0 1 {name=lt350 lab=CLKBT}
+C {lab_pin.sym} -870 -400 0 0 {name=lt351 lab=CLKD}
+C {lab_pin.sym} -830 -430 0 1 {name=lt352 lab=VDD}
+C {lab_pin.sym} -830 -400 0 1 {name=lt353 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -850 -300 0 0 {name=M36 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} -830 -330 0 1 {name=lt360 lab=CLKBT}
+C {lab_pin.sym} -870 -300 0 0 {name=lt361 lab=CLKD}
+C {lab_pin.sym} -830 -270 0 1 {name=lt362 lab=VSS}
+C {lab_pin.sym} -830 -300 0 1 {name=lt363 lab=VSS}
+T {tail clock, two inverters after CLKB} -1000 -480 0 0 0.2 0.2 {}
+T {The reset switches open before the tail turns on, so their mismatch does not reach the decision.} -1000 -230 0 0 0.15 0.15 {}

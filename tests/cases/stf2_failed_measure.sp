@@ -1,0 +1,17 @@
+Residue gain measurement after a failed measure
+
+* The flash clock was never found, so pos_after kept its 99 V preset.
+v1 a 0 1
+r1 a 0 1k
+
+.control
+op
+let ladder_pos = 0.49
+let ladder_neg = 0.41
+let pos_before = 0.2
+let pos_after = 99
+let neg_before = -0.2
+let neg_after = -0.04
+.endc
+.include ../../benches/measure_stf2.inc
+.end

@@ -61,3 +61,38 @@ With the loop output held at 10 cu, the ELD step left the residue only 1.2 cu pa
 
 ## VCM sagged when C_V1 switched
 At ff_hot one mismatch sample of the stf2 testbench measured D1eff 13% low. When C_V1 left its neutral level, VCM fell by up to 100 mV and recovered through the ladder's 400 kOhm source resistance over about 300 ns, so the neutral level and the flash taps moved under the residue. Two changes fixed it: the C_V1 drive now waits for V1ENB through one more inverter, so the neutral switches open before the drive switches close, and VCM carries a 3.3 pF MIM reservoir in the ladder. The worst stf2 sample is now 1.27% (ff_hot).
+
+## OTA2 latched high in the stf2 testbench
+Once OTA2 drove y in the stf2 testbench, its first operating point at ss_cold had both outputs near VDD (1.61 and 1.34 V). The testbench made the integrator lossy with two Ru (equal to R2) across Rz and C2, so the virtual ground followed y by half and the PMOS input pair was cut off, which kept the outputs high. A nodeset did not move it. The lossy path is now eight Ru (4 R2) and the input is a quarter of the wanted y, so the virtual ground follows y by a fifth and the operating point is the intended one at every corner. The same state can exist while RST shorts C2 in the loop filter, where the virtual grounds sit at y, and it has not been checked at power-up.
+
+## STF2 level moved with OTA2's offset
+With the lossy integrator, OTA2's offset reached y five times larger, so the mismatch samples held y anywhere from 13.1 to 14.7 cu. At ff_hot sample 6 (13.4 cu) D1eff read 5.6% low, with the ladder centre 30 mV below VCM at the flash clock. The same sample reads 0.71% at 14.4 cu and 0.04% at 14 cu. A slow servo now trims the input until y is exactly +-14 cu, limited to 20 mV a side because an unlimited one let the operating point at ff_hot settle with y reversed. The low reading near 13.4 cu is a property of the quantizer and is still open.
+
+## Stability servo dragged the operating point below ground
+Holding x1 and y at +-0.25 V a side needs a servo current at the second virtual grounds that carries x1/R2 away (about 40 nA a side). With an unlimited transconductance the operating point at the high end found a state where that current pulled yp to -0.73 V through the junctions. The servo current is now limited to 100 nA by a tanh, and every point of the testbench settles within 2 mV of its target.
+
+## Slow StrongARMs replaced by fast ones
+The slowed latches of "StrongARM decisions froze in the whole-modulator run" cost power in their loads and pushed the flash decision to 1.7 us after the rise at ss_cold. The MIM loads on the latch outputs are gone, the tail of comp_pre and comp_sa is W = 0.6 um, L = 0.5 um, and the latch pairs are W = 1.4 um (PMOS) and 0.7 um (NMOS) at L = 0.3 um. In the decision testbench the slowest decision, at 10 uV, takes 3.0 ns at ff_hot, 5.0 ns at tt and 23 ns at ss_cold. A stronger tail decides faster but keeps the input pair further from weak inversion, so a 10 mV latch PMOS offset reached the input at 0.33 of its value at ff_hot with this tail, 0.48 with W = 1 um and 0.18 with the old tail. The solver is mended instead of the circuit: `benches/decision_steps.inc` puts breakpoints over the two decision windows of every clock, and the decision testbench holds the decisions at the production settings against a 50 ps step.
+
+## Decisions went wrong at the production step
+With the fast latches and a 10 ns maximum step, the decision testbench at ss_cold gave 4 wrong decisions out of 12 and took 130 to 210 ns for each, at ff_hot one flash comparator had not decided when CLK fell, and the stf2 testbench at tt took the C_V1 step the wrong way or not at all in 7 of 10 mismatch samples, 10 cu past the threshold. The comparator clocks come from RC delays inside the quantizer, so no source edge cuts the step when a comparator fires, and the step has grown to 10 ns by then. Breakpoints over wide windows that covered every corner were not enough: with a spacing of 0.4 to 3 ns (420 corners a clock), 5 of 12 decisions at tt were wrong, down to 100 uV, because at tt the latch regenerates with a time constant of about 0.2 ns. `benches/decision_steps.inc` now puts corners every 0.25 ns (0.4 ns at ss_cold) over two narrow windows, from about 10 ns before CK1 and CK2 to the end of their decisions, at the delays of each corner. The decision testbench then decides right at every corner, and a decision run of seven clocks takes 7700 time points against 3100 without breakpoints.
+
+## Latch outputs remembered the previous code
+Below about 20 uV the fast comp_sa decided against its previous code: after a high code, +10 uV came out low, and after a low code, -10 uV came out high, also with tight solver tolerances. The SR latch hung directly on the StrongARM outputs, and its gate load on each output depended on the latched state. Each output now drives an inverter, whose state is the same at the start of every decision, and the inverters set a NAND latch.
+
+## Flash decisions ended 1.7 us after the rise
+With the slow latches the flash fired 1.19 us after the rise at ss_cold, later than the plan's 1 us. The RC delays are shorter now (res_high_po of 1500, 2450 and 3300 um for CK1, V1EN and CK2). CK1, V1EN and CK2 come 179, 295 and 638 ns after the rise at ss_cold and 100, 169 and 370 ns at ff_hot, and the last decision of the timing testbench ends 655 ns after the rise at ss_cold. The residue still has 343 ns to settle after C_V1 switches at ss_cold and 200 ns at ff_hot.
+
+## C_V1 drive overlapped the neutral switch as it closed
+R19 was fixed by deriving the drive enable V1END from the neutral gate V1ENB having fallen, and V1ENB from the drive gates GH and GL having fallen. In the timing testbench, with its 10 ns maximum step, the first version still seemed to overlap by 3 to 5 ns as the drive closed. V1EN comes from a long-channel inverter and ramps slowly, so V1ENB and V1ENN fell together and V1END could rise while V1ENB was still above VCM. V1EN is now squared by two inverters (V1ENN, V1ENS) before the NOR that drives V1ENB. The switching testbench at ff_hot, with a 0.1 ns maximum step, measures a gap of 0.35 ns as the drive closes and 0.10 ns as it opens, counting a switch as on from a gate-source voltage of 0.1 VDD.
+
+## Minimum-length PMOS leaked in quant_timing
+The 80 PMOS of quant_timing at L = 0.15 um drew 1.6 uA from VDD at ff_hot in the low phase of the clock, three times the budget of the comparators, timing and switching together. Every PMOS of quant_timing is L = 0.3 um now, and the same window draws 1.9 nA. The 38 PMOS of the array stay at L = 0.15 um, because their sources sit at VREF and a gate at VDD holds them 0.9 V beyond off. The array draws 0.3 nA from VREF in that window.
+
+## Reset switches decided the comparators with mismatch
+With the fast tail, comp_pre never set HQ in the first mismatch sample of the stf2 testbench at tt, although its preamplifier gave the latch 73 to 100 mV. CK1 comes from a gate of quant_timing with a soft edge, and the tail and the reset switches shared CLKB, so the tail turned on while the reset switches still held the latch nodes. Their mismatch left OUTX and OUTY 100 mV apart before the input pair had acted. The tail now has its own clock, two inverters after CLKB, so the reset switches open before the tail turns on.
+
+## Comparator wiring decided the latch
+The first drawn comp_pre passed LVS, but in the stf2 testbench its extracted netlist left HQ low with about -86 mV across AN and AP, where the schematic set it high. Its channel was packed without regard to the two halves. CLKB coupled 7.7 fF to OUTY and little to OUTX, so its falling edge pulled OUTY down and decided the latch, and OUTX to X (6.3 fF), OUTXB to Y (5.1 fF) and VSS to AP against AN (9.4 against 6.7 fF) had no twins either. The halves are now mirror images about a vertical axis, with the clock NMOS on the axis and the input pairs mirrored across it. Twin buses share a channel row, a shared net's bus is symmetric about the axis, and OUTX/OUTY and Q/QB, which cross the axis, have their own rows between VSS shield rows. Every coupling of AN/AP, X/Y, OUTX/OUTY, OUTXB/OUTYB and Q/QB in the extracted netlist matches its twin's within 10% or 0.3 fF.
+
+Symmetry alone was not enough. With AN and AP in a row beside CLKB (1.6 fF each) and 11 fF of wiring on CLK, the falling CLKB pulled both outputs of the preamplifier down to about 40 mV before the tail turned on, and the StrongARM's input pair kicked them back unequally, so the 93 mV between them reversed to 30 mV and OUTX won, also with breakpoints every 0.4 ns over the decision. AN and AP now have the lowest channel row under a VSS row, 0.1 fF from CLKB, and XM20 sits next to XM21, which cuts the CLK wiring to 8 fF. AN and AP then stay above 200 mV and keep at least 53 mV between them through the decision.
