@@ -28,10 +28,12 @@ def compare(production, fine, count=WINDOWS):
     (first, first_flips), (second, second_flips) = runs
     differ = [n for n in range(count)
               if (first["v1"][n], first["v2"][n]) != (second["v1"][n], second["v2"][n])]
+    running = np.cumsum(first["codes"][:count].astype(int) - second["codes"][:count].astype(int))
     return {
         "windows": count,
         "code_differences": len(differ),
         "differing_windows": differ,
+        "running_difference_cu": int(np.max(np.abs(running))),
         "flips_production": len(first_flips),
         "flips_fine": len(second_flips),
         "codes_production": first["codes"][:count],
@@ -79,6 +81,7 @@ def main(argv=None):
         print(f"{n:6d} {first:+10d} {second:+5d}{mark}")
     print(f"windows = {result['windows']}")
     print(f"code_differences = {result['code_differences']}")
+    print(f"running_difference_cu = {result['running_difference_cu']}")
     print(f"flips_production = {result['flips_production']}")
     print(f"flips_fine = {result['flips_fine']}")
     print(f"time_production_s = {times[0]:.1f}")

@@ -45,8 +45,8 @@ The plan was reviewed before any circuit was designed. The reviewers worked conc
    * - R7
      - STF2 scales with 1/(1 + C_par/C_total). At 1 pF per side with 55 to 120 fF of C_par the error reaches 2.3 to 3.4%.
      - serious
-     - C_total is 2.2 pF per side, C_par is held near 45 fF with near-minimum comparator inputs, and a trim unit centres C_V1 on C_par. The ladder units are W = 1.41 um, L = 90 um.
-     - ``stf2_error`` on the schematic now, on the extracted core once it is drawn
+     - C_total is 2.2 pF per side, the comparator inputs are near minimum, and a trim unit centres C_V1 on C_par. The ladder units are W = 1.41 um, L = 90 um. The extracted wiring adds about 58 fF a side, above the 45 fF that the sizing assumes.
+     - ``stf2_error`` on the extracted array and comp_pre at three corners with ten samples; ``core_stf2``
    * - R8
      - DAC units at a sigma of 0.1% miss 68 dB in about one seed set in four, and units written with m share one mismatch draw.
      - serious
@@ -60,8 +60,8 @@ The plan was reviewed before any circuit was designed. The reviewers worked conc
    * - R10
      - Kind models runs no DRC, LVS or extraction, so the drawn core would never be checked.
      - serious
-     - The drawn core gets its own configuration of kind analog, with one row on the core alone, when it is drawn.
-     - the core's configuration (not drawn yet; listed as pending)
+     - The drawn core has its own configuration of kind analog, with the row core_stf2 on the core alone.
+     - ``signoff/core.toml`` with DRC, LVS and extraction; the ``open_array_unit`` fault through LVS
    * - R11
      - OTA2 at 2 uA slews for 0.5 us of the 1.95 us tracking phase, and the ladder and VCM divider were counted once, so power reaches 26 to 27 uW.
      - minor
@@ -85,17 +85,17 @@ The landed circuits were read device by device, and short block testbenches and 
    * - R12
      - With trapezoidal integration and a 10 ns step bound, latched code bits changed state in the middle of a clock period in 4 to 24 of 99 clocks of every dc run. The dc measurement read the codes before the rise and never saw it, but the DAC did.
      - blocking
-     - The dc, sine and overload measurements void a run in which any latched bit crosses its logic threshold later than 20 ns after the CLK fall that opens its DAC window, and print the count as ``code_flips``. The solver settings were chosen by comparing 30 clocks of a dc run with the same clocks at a 1 ns step bound (see the solver comparison in the README).
+     - The dc, sine and overload measurements void a run in which any latched bit crosses its logic threshold later than 20 ns after the CLK fall that opens its DAC window, and print the count as ``code_flips``. The solver settings (trapezoidal, 10 ns bound, breakpoint windows over the decisions) were chosen by comparing 30 clocks of a dc run with the same clocks at a 1 ns bound, at tt and ff_hot, with no flip in either run.
      - known-answer tests of the window check (a flip in either direction, early and late in a window, inside and outside the 20 ns guard); the ``solver`` testbench; ``dc_code`` and function rows
    * - R13
      - The StrongARMs were slowed for the solver (tail W 0.42 L 8, 76 fF on each latch output). At ss_cold decisions took 240 to 726 ns, and the 18 loads cost about 0.7 uW.
      - serious
      - comp_pre and comp_sa are fast StrongARMs again, with no load that serves only the solver.
-     - ``decision`` testbench at tt, ss_cold and ff_hot: equal decisions at the production settings and at a 50 ps bound for +-10 uV, +-100 uV and +-1 mV
+     - ``decision`` testbench at tt, ss_cold and ff_hot: no decision differs between the production settings and a 50 ps bound for +-10 uV, +-100 uV and +-1 mV (schematic; slowest 5, 23 and 3 ns)
    * - R14
      - At ss_cold a 1 mV flash decision ended about 1.71 us after the CLK rise, 50 ns before the fall of a 45% duty clock.
      - serious
-     - The quantizer delays were shortened so that every decision is done well within 1 us of the rise at ss_cold.
+     - The quantizer delays were shortened. The last decision ends 0.48 us after the rise at tt and 0.66 us at ss_cold.
      - ``decision_margin`` row of the project's own configuration (at least 0.5 us at every corner), from the ``timing`` testbench with a 45% duty clock
    * - R15
      - The startup testbench compared the bias current with its own final value, so a bias that never started (18 pA) still passed, and nothing showed a restart after the supply dipped.
@@ -125,8 +125,8 @@ The landed circuits were read device by device, and short block testbenches and 
    * - R20
      - quant_timing had 80 and residue_array 38 minimum-length PMOS, which leak about 75 nA each at ff_hot.
      - minor
-     - PMOS that leak are L = 0.3 um or longer.
-     - idle supply current at ff_hot from a transient, recorded in the design notes
+     - Every PMOS of quant_timing is L = 0.3 um. The array's PMOS sit with their sources at VREF and gates at VDD, 0.9 V past off, so they were kept.
+     - ``switching`` testbench at ff_hot: idle current of quant_timing 1599 nA before and 2.0 nA after, array 0.3 nA
    * - R21
      - dc_post accepted a run that stopped after 64 of its 99 windows.
      - minor
@@ -135,10 +135,10 @@ The landed circuits were read device by device, and short block testbenches and 
    * - R22
      - An input beyond full scale rails both integrators, and the code takes tens of clocks to settle after it returns.
      - minor
-     - The recovery time is measured and recorded.
-     - ``overload`` testbench (50 clocks at 1.2 of half FS, then 0.5), recorded in the README
+     - The ``overload`` testbench runs 50 clocks at 1.2 of half FS, then 0.5, and prints the clocks until every later 8-clock mean of the code lies within 1 cu of its ideal value.
+     - ``overload`` testbench and its known-answer tests; the run is not recorded yet (listed in ``signoff/pending``)
    * - R23
      - A whole-modulator clock took 5.2 to 9.5 s against 3 s, the sine run 27 minutes and CI 46 minutes.
      - serious
-     - The solver bound is placed only where decisions need it, and only the nodes that are read are saved.
-     - time per clock and CI time in the README
+     - Only the nodes that are read are saved, and the solver bound is placed only where decisions need it. The target is still missed: a clock takes 15 to 27 s at the production settings, because the breakpoint windows add about 900 time points a clock.
+     - time per clock in the README; attempts recorded; ``speed`` in ``signoff/pending``

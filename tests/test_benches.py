@@ -1,36 +1,22 @@
 """Measurement code of the block benches, run on known-answer decks."""
 
 import math
-import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from decks import run_deck  # noqa: E402
 from scipy.optimize import brentq
 
 ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "scripts"))
 import probe_cmfb  # noqa: E402
 
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.][-+0-9.eE]*)\s*$", re.MULTILINE)
 BOLTZMANN = 1.380649e-23
 KELVIN_27C = 300.15
-
-
-def run_deck(name):
-    """Run one case deck in batch and return its printed figures."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on the path")
-    print(f"running {name}")
-    result = subprocess.run(
-        ["ngspice", "-b", name], cwd=CASES, capture_output=True, text=True, timeout=120
-    )
-    assert result.returncode == 0, result.stdout + result.stderr
-    return {key: float(value) for key, value in FIGURE.findall(result.stdout)}
 
 
 # Phase margins of the loops in the stability cases

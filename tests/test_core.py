@@ -1,26 +1,12 @@
 """Measurement of the drawn-core bench, on known-answer decks."""
 
-import re
-import shutil
-import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
-CASES = Path(__file__).resolve().parent / "cases"
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.][-+0-9.eE]*)\s*$", re.MULTILINE)
-
-
-def run_deck(name):
-    """Run one case deck in batch and return its printed figures."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on the path")
-    print(f"running {name}")
-    result = subprocess.run(
-        ["ngspice", "-b", name], cwd=CASES, capture_output=True, text=True, timeout=120
-    )
-    assert result.returncode == 0, result.stdout + result.stderr
-    return {key: float(value) for key, value in FIGURE.findall(result.stdout)}
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from decks import run_deck  # noqa: E402
 
 
 # Residue steps of 0.2 V less D1; 8 cu is 0.16 V

@@ -64,9 +64,13 @@ def test_recovery_needs_a_step(tmp_path):
     assert "no overload step" in result.stderr
 
 
-def solver_records(tmp_path, changed=(), fine_count=32):
+def solver_codes():
     rng = np.random.default_rng(5)
-    codes = list(2 * rng.integers(-7, 8, 32) + 1)
+    return [int(code) for code in 2 * rng.integers(-7, 8, 32) + 1]
+
+
+def solver_records(tmp_path, changed=(), fine_count=32):
+    codes = solver_codes()
     fine = list(codes)
     for window in changed:
         fine[window] = -fine[window]
@@ -84,6 +88,8 @@ def test_solver_differences(tmp_path, changed):
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
     assert found["code_differences"] == len(changed)
+    assert found["running_difference_cu"] == (0 if not changed else max(
+        abs(2 * sum(solver_codes()[window] for window in changed[:k + 1])) for k in range(len(changed))))
     assert found["windows"] == 30
     assert found["time_production_s"] == pytest.approx(151.2)
     assert found["time_fine_s"] == pytest.approx(902.7)

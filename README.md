@@ -1,6 +1,6 @@
 # nap-sturdy
 
-nap-sturdy is a microwatt delta-sigma ADC core for rail and current-sense telemetry on SKY130. It is a second-order continuous-time sturdy MASH modulator clocked at 256 kHz for a 2 kHz band (OSR 64). An active-RC loop filter drives a 1.5-bit quantizer, a capacitor array takes that quantizer's residue by charge redistribution, and a zeroth-order 3-bit flash quantizes the residue. Both codes return in parallel through fifteen equal res_high_po DAC elements, so the loop feeds back the combined code c = 8 V1 + V2 and the cancellation of the first-stage error rests on a capacitor ratio instead of on RC. A SystemVerilog sinc3 decimator by 32 is planned to follow the modulator.
+nap-sturdy is a microwatt delta-sigma ADC core for rail and current-sense telemetry on SKY130. It is a second-order continuous-time sturdy MASH modulator clocked at 256 kHz for a 2 kHz band (OSR 64). An active-RC loop filter drives a 1.5-bit quantizer, a capacitor array takes that quantizer's residue by charge redistribution, and a zeroth-order 3-bit flash quantizes the residue. Both codes return in parallel through fifteen equal res_high_po DAC elements, so the loop feeds back the combined code c = 8 V1 + V2 and the cancellation of the first-stage error rests on a capacitor ratio instead of on RC. A SystemVerilog sinc3 decimator by 32 will follow the modulator.
 
 ```
  INP/INN --Rin--+--[OTA1, C1]--x1--R2--+--[OTA2, C2+Rz]--y--+--> residue array, top plates track y
@@ -15,28 +15,15 @@ nap-sturdy is a microwatt delta-sigma ADC core for rail and current-sense teleme
 
 ## Results
 
-Every figure below is from the schematic (transistor level, estimated wire loads) in the `signoff run` of CI at the corners named. The worst case over the corners, inputs and mismatch samples of the row is given.
+The figures below come from the `signoff run` of CI (commit CI_COMMIT) at the corners named, and give the worst case over the corners, inputs and mismatch samples of each row. The residue array and comp_pre are simulated from their extracted layouts, every other block from its schematic (transistor level, estimated wire loads).
 
-| row | limit | result | where | state |
-|---|---|---|---|---|
-| function_typ, track error of the whole modulator | 1% FS | 0.49% FS | tt | met |
-| function_corners | 1% FS | 0.49% FS (0.21 at ss_cold, 0.29 at ff_hot) | tt | met |
-| dc_code, DC code error after 100 clocks from reset | 1% FS | 0.21% FS | tt, -0.7 of half FS | met |
-| power, analog with reference current | 40 uW | 25.14 uW | tt, 1.8 V, 27 C | met |
-| power_stretch | 25 uW | 25.14 uW | tt | missed (stretch) |
-| noise, input-referred 10 Hz to 2 kHz, .noise estimate | 70 uVrms | 15.0 uVrms | ss_cold process and supply, 27 C | met |
-| stf2_error, with ten mismatch samples | 2% | 1.27% | ff_hot | met on the schematic, extracted core not drawn |
-| stability_ota1, phase margin | 45 deg | 76.3 deg | ff_hot | met |
-| stability_ota2 | 45 deg | 55.6 deg | ff_hot | met |
-| stability_cm1 | 45 deg | 65.2 deg | ff_hot | met |
-| stability_cm2 | 45 deg | 87.5 deg | ff_hot | met |
-| startup, bias within 5% after the supply ramp | 50 us | 0.60 us | ss_cold, 1 us ramp | met |
-| sndr, sndr_stretch, model_agreement | 68 dB, 74 dB, 0.5% FS | not measured | | the model is not built yet |
-| logic and flow rows | | not measured | | the decimator is not built yet |
+RESULTS_TABLE
 
-OTA1's own input noise is 6.98 uVrms at worst (its own flicker and thermal limits are 25 and 2 uVrms), and the poly resistors' .noise output is within 0.003% of 4kTR.
+OTA1's own input noise is NOISE_OTA1 uVrms at worst (its own flicker and thermal limits are 25 and 2 uVrms), and the poly resistors' .noise output is within 0.003% of 4kTR. Noise is a `.noise` estimate of the loop filter with the DACs quiescent, because ngspice has no periodic noise analysis and its devices are silent in transient. Every row of the specification that is not met yet is listed, with its reason, in `signoff/pending`.
 
-Noise is a `.noise` estimate of the loop filter with the DACs quiescent, because ngspice has no periodic noise analysis and its devices are silent in transient. Every row of the specification that is not met yet is listed, with its reason, in `signoff/pending`.
+The drawn core has its own configuration, `signoff/core.toml`, which checks DRC, LVS and extraction of residue_array and comp_pre and runs the core testbench on the extracted netlists. Its row core_stf2 reads 0.61% at worst of ten samples at tt in that run. The same testbench over tt, ss_cold and ff_hot with ten samples each (`signoff sim signoff/core.toml core --samples 10`) reads 0.68% at worst, at ff_hot. The extracted wiring adds about 58 fF to each top plate.
+
+Each whole-modulator run is void when any latched bit (HI, LO, T0 to T6) crosses its logic threshold later than 20 ns after the CLK fall that opens its DAC window. The dc and sine measurements then print only `code_flips` and fail. The solver settings were chosen against a 1 ns step, as `doc/solver_settings.md` records, and the crossed corners are in `doc/corners.md`.
 
 ## Getting started
 
@@ -46,13 +33,18 @@ On a fresh machine, install the packages and run every check with:
 bash .ci/run
 ```
 
-It installs what the build needs (libopenblas-dev, and numpy, scipy, pytest and pydsm from PyPI), builds the netlists from the schematics (`make`), runs the unit tests (`make test`) and then `signoff run` on every configuration in `signoff/`. To run the whole modulator at the typical corner and print V1, V2 and the combined code clock by clock:
+It installs what the build needs (libopenblas-dev, and numpy, scipy, pytest and pydsm from PyPI), builds the netlists from the schematics and the core layout from its Magic script (`make`), runs the unit tests (`make test`) and then `signoff run` on every configuration in `signoff/`. The project needs the `signoff` command, the project's sign-off tool, besides ngspice, xschem, Magic and the SKY130 PDK under `$PDK_ROOT`. Only a run that ends in `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-```
-make typ
-```
+| target | what it runs |
+|---|---|
+| `make typ` | the whole modulator at tt, with V1, V2 and the combined code printed clock by clock |
+| `make core` | draws residue_array and comp_pre into `build/layout` |
+| `make solver` | 30 clocks of dc at the production solver settings and at a 1 ns step, code by code |
+| `make corners` | each block's shortest testbench at the eight crossed corners |
+| `make mc` | dc at the three inputs with five fixed seeds at tt, ss_cold and ff_hot |
+| `make overload` | 50 clocks at 1.2 of half FS, then 0.5, and the clocks until the code settles |
 
-The project needs the `signoff` command, the project's sign-off tool, besides ngspice, xschem and the SKY130 PDK under `$PDK_ROOT`. Only a run that ends in `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The design-time targets use `benches/design.toml`, which adds the crossed corners and the design-time testbenches to the sign-off configuration. Their runs are long (15 s or more a whole-modulator clock), and the sign-off does not repeat them.
 
 ## Ports
 
@@ -75,33 +67,41 @@ The loop coefficients come from `scripts/loop_synthesis.py`. It synthesises a se
 |---|---|---|
 | ota1, ota2 | xschem | Miller two-stage OTAs, PMOS input at 0.45 V, resistive common-mode sense |
 | bias | xschem | beta multiplier with start-up, PB and NB in 0.25 uA units |
-| comp_pre | xschem | preamplifier, StrongARM and SR latch of the 1.5-bit quantizer |
-| comp_sa | xschem | StrongARM with two input pairs and SR latch, one per flash threshold |
-| residue_array | xschem | MIM groups C_V1, ELD and remainder on one top plate a side, with their switches |
+| comp_pre | xschem, Magic | preamplifier, StrongARM and NAND SR latch of the 1.5-bit quantizer; drawn as mirror-image halves |
+| comp_sa | xschem | StrongARM with two input pairs and NAND SR latch, one per flash threshold |
+| residue_array | xschem, Magic | MIM groups C_V1, ELD and remainder on one top plate a side, with their switches; drawn common-centroid with a ring of dummies |
 | quant_timing | xschem | delayed clocks, C_V1 gating, code latches and reset sequencing |
 | ladder | xschem | 90 res_high_po units from VREF to VSS with decoupled taps |
 | dac_unit | xschem | one DAC element: two Ru steered between the first virtual grounds |
 | loop_filter, quantizer, flash, dac, modulator | spice | the levels above the leaves |
 
+The StrongARMs regenerate in a few nanoseconds (a 10 uV decision takes 5 ns at tt and 23 ns at ss_cold) and carry no load that serves the simulator. Their tails are clocked after their reset switches open, and their outputs drive a NAND SR latch through inverters. The quantizer's delayed clocks put the ELD step, CK1, V1EN and CK2 at 43, 128, 213 and 472 ns after the CLK rise at tt, so the last decision is done 0.48 us after the rise at tt and 0.66 us at ss_cold (timing testbench, schematic).
+
+`layout/core.tcl` draws residue_array and comp_pre in Magic from the cells' netlists, so the layout follows the schematics. The array's 108 units sit in two mirrored 6 by 9 blocks, with C_V1, the HI and LO groups of the ELD units and the remainder centred on each block, and 46 dummies around the edge. comp_pre is drawn as two mirror-image halves about one axis, with its clock devices on the axis and shielded rows for the nets that cross it.
+
+![Drawn core](doc/core_layout.png)
+
 Design failures met on the way, with their causes and fixes, are in `doc/design_notes.md`. The design review of the plan is in `doc/design_review.rst`.
 
 ## Simulation cost
 
-The whole modulator has 643 MOSFETs. Its runs are limited by the comparators: a StrongARM resolves correctly in ngspice only while the solver step stays near its regeneration time constant, so the whole-modulator testbenches run with a 10 ns maximum step (see the design notes). A dc run at tt, with three runs sharing the machine, took 5.2 s per clock. In the CI `signoff run`, with eight runs on eight cores, each dc run took 16 to 17 minutes for 103 clocks and each sine run 27 minutes for 259 clocks (6.3 s per clock). The whole `signoff run` took 46 minutes. This misses the target of 3 s per clock and 20 minutes for the longest run, so the sine testbench has `minutes = 60`.
-
-![Sine run at tt](doc/sine_tt.png)
-
-The picture shows the combined code, the input averaged over each DAC window, the sinc3/32 outputs and their error, from the CI `signoff run` at tt (schematic). It is made by `scripts/plot_sine.py` from that run's `sine.dat`.
+The whole modulator has 723 MOSFETs. Its runs are limited by the comparator decisions, which the production solver settings resolve with breakpoint windows (see `doc/solver_settings.md`). A dc run at tt with three other runs sharing the machine took 15 s a clock, and 27 s a clock with seven others. In the CI `signoff run` (commit CI_COMMIT), CI_SPEED. This misses the target of 3 s a clock and 20 minutes for the longest run, and each attempt is in `doc/attempts/speed.md`. A sine run of 259 clocks would take 65 to 115 minutes, so the sine testbench is stopped at 30 minutes in CI and the function rows stand in `signoff/pending`.
 
 ## Testbenches
 
 | bench | what it runs | figures |
 |---|---|---|
-| dc | whole modulator from reset, DC input, 100 clocks | code_error_pct, analog_uw, mean_v1, mean_v2, mean_c |
-| sine | whole modulator from reset, 1 kHz at -3 dBFS, 256 clocks | track_error_pct |
-| stf2 | quantizer, array and flash, residue steps against the ladder | gain_error_pct |
+| dc | whole modulator from reset, DC input, 100 clocks | code_error_pct, analog_uw, mean_v1, mean_v2, mean_c, code_flips |
+| sine | whole modulator from reset, 1 kHz at -3 dBFS, 256 clocks | track_error_pct, code_flips |
+| stf2 | quantizer, array and flash, y driven by OTA2 with R2, C2 and Rz, residue steps against the ladder | gain_error_pct |
 | noise | .noise of the loop filter, DACs quiescent | input_uvrms, ota1_input_uvrms, ru_noise_ratio |
-| stability | loop gain of both integrators and both common-mode loops | pm_ota1_deg, pm_ota2_deg, pm_cm1_deg, pm_cm2_deg |
-| startup | bias on a supply ramp | settle_us |
+| stability | loop gain of both integrators and both common-mode loops (Tian probes in the CMFB sense paths), VCM from the ladder, at balance and +-0.25 V a side | pm_ota1_deg, pm_ota2_deg, pm_cm1_deg, pm_cm2_deg, ota1_offset_mv, ota1_a0_db |
+| startup | bias on a supply ramp and after a dip to 0.5 V for 10 us | settle_us, ib_final_ua, startup_leak_na |
+| timing | quantizer and flash with a 45% duty clock, y ramped across the thresholds | decision_margin_us |
+| core (signoff/core.toml) | the drawn array and both comp_pre alone, phases from the testbench, against an exact ladder | stf2_error_pct |
+| decision (design) | one comp_pre and one comp_sa at +-10 uV, +-100 uV and +-1 mV, production settings against a 50 ps step | decision_mismatches |
+| switching (design) | C_V1 drive and neutral switch overlap, idle current of quant_timing and the array at ff_hot | v1_overlap_on_ns, v1_overlap_off_ns |
+| solver (design) | 30 clocks of dc at the production settings and at a 1 ns step | code_differences, running_difference_cu |
+| overload (design) | 50 clocks at 1.2 of half FS, then 0.5 | recovery_clocks |
 
-The track error compares sinc3/32 of the code with sinc3/32 of the input averaged over each DAC pulse window, because c[n] follows the input at the centre of its own DAC pulse. The measurement code is in `scripts/measure.py` and is tested in `tests/`.
+The track error compares sinc3/32 of the code with sinc3/32 of the input averaged over each DAC pulse window, because c[n] follows the input at the centre of its own DAC pulse. The measurements written in Python are in `scripts/measure.py` and the post scripts in `benches/`, and each measurement written in an ngspice control block is an include that its testbench and its known-answer decks in `tests/cases/` share. All of them are tested in `tests/`.

@@ -96,3 +96,6 @@ With the fast tail, comp_pre never set HQ in the first mismatch sample of the st
 The first drawn comp_pre passed LVS, but in the stf2 testbench its extracted netlist left HQ low with about -86 mV across AN and AP, where the schematic set it high. Its channel was packed without regard to the two halves. CLKB coupled 7.7 fF to OUTY and little to OUTX, so its falling edge pulled OUTY down and decided the latch, and OUTX to X (6.3 fF), OUTXB to Y (5.1 fF) and VSS to AP against AN (9.4 against 6.7 fF) had no twins either. The halves are now mirror images about a vertical axis, with the clock NMOS on the axis and the input pairs mirrored across it. Twin buses share a channel row, a shared net's bus is symmetric about the axis, and OUTX/OUTY and Q/QB, which cross the axis, have their own rows between VSS shield rows. Every coupling of AN/AP, X/Y, OUTX/OUTY, OUTXB/OUTYB and Q/QB in the extracted netlist matches its twin's within 10% or 0.3 fF.
 
 Symmetry alone was not enough. With AN and AP in a row beside CLKB (1.6 fF each) and 11 fF of wiring on CLK, the falling CLKB pulled both outputs of the preamplifier down to about 40 mV before the tail turned on, and the StrongARM's input pair kicked them back unequally, so the 93 mV between them reversed to 30 mV and OUTX won, also with breakpoints every 0.4 ns over the decision. AN and AP now have the lowest channel row under a VSS row, 0.1 fF from CLKB, and XM20 sits next to XM21, which cuts the CLK wiring to 8 fF. AN and AP then stay above 200 mV and keep at least 53 mV between them through the decision.
+
+## Top-plate wiring above the C_par budget
+The first extraction of the drawn array put 192 fF on each top plate besides the MIM units. About 134.5 fF of it lies inside the kit's MIM unit cells (2.5 fF to the unit's own bottom plate and 0.47 fF to the substrate for each 4.85 um unit), which scales with the units and hardly moves STF2. The wiring adds about 58 fF a side, against the 45 fF that the array sizing assumes and the plan's budget of 50 fF. It was 64 and 81 fF until each track switch was placed under its own top-plate spine. STF2 still holds with it (0.68% worst of ten samples at three corners in the core testbench).
