@@ -23,7 +23,7 @@ The same testbench on the earlier design, whose StrongARMs were slowed with 76 f
 |---|---|---|
 | 50 ns maximum step with the windows | codes unrelated to the input (negative codes for +0.7 of half FS) at tt and ff_hot | the 10 ns bound is needed outside the windows |
 | gear, 10 ns maximum step, no windows | V1 missed its decisions at tt; the codes settled near +6.5 against +10.5 | decisions froze without the windows |
-| KLU matrix solver | 28% faster over nine clocks at tt | not yet compared with the fine step |
+| KLU matrix solver with the windows | 29 of 30 codes differ from the 1 ns run at tt and 6 bits changed inside their windows | wrong codes |
 
 ## Limits of the windows
 

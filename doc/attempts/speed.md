@@ -7,9 +7,10 @@ The target is 3 s per clock at tt, with the longest run under 20 minutes and the
 | 1 | trapezoidal, 10 ns bound, breakpoint windows over both decisions | about 1370 | 15 s (three other runs), 27 s (seven other runs) | match the 1 ns run within adjacent-window exchanges |
 | 2 | as 1 with a 50 ns bound | about 1090 | 12 s | wrong (negative codes for +0.7 of half FS) |
 | 3 | gear, 10 ns bound, no windows | about 555 | 5.7 s | wrong (V1 missed decisions, codes near +6.5 against +10.5) |
+| 4 | as 1 with the KLU matrix solver | about 1400 | 17 s (seven other runs) | wrong (29 of 30 codes differ, 6 bits changed inside their windows) |
 
-Attempt 1 is the production setting. About 900 of its time points a clock fall inside the two windows, because ngspice cuts the step to a tenth of the corner spacing after every breakpoint and then doubles it. The KLU matrix solver cut the time of attempt 1 by 28% over nine clocks and has not yet been compared with the 1 ns run.
+Attempt 1 is the production setting. About 900 of its time points a clock fall inside the two windows, because ngspice cuts the step to a tenth of the corner spacing after every breakpoint and then doubles it.
 
 The earlier design, whose StrongARMs were slowed with 76 fF latch loads, ran at 6.3 s a clock with the 10 ns bound and no windows, but 18 of its latched bits changed inside their DAC windows in 30 clocks, so its runs are void.
 
-The target is missed. A sine run of 259 clocks needs 65 to 115 minutes, beyond its 60-minute limit, so the function rows are listed in `signoff/pending`.
+The target is missed. A sine run of 259 clocks needs 65 to 115 minutes, so it is stopped at 30 minutes in CI and the function rows are listed in `signoff/pending`.
