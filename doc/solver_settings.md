@@ -10,10 +10,11 @@ The `solver` testbench runs 30 DAC windows of the dc testbench at 0.7 of half FS
 |---|---|---|---|---|---|---|---|
 | tt | 30 | 4 | 2 cu | 0 | 0 | 883 s | 3326 s |
 | ff_hot | 30 | 13 | 4 cu | 0 | 0 | 891 s | 3245 s |
+| ss_cold | 30 | 0 | 0 cu | 0 | 0 | 931 s | 3858 s |
 
 Every difference is a pair of adjacent windows whose codes are exchanged (+9 and +11 against +11 and +9), so the running sum of the codes never departs from the fine run by more than 2 cu at tt and 4 cu at ff_hot, and the mean code of the 30 windows agrees within 0.07 cu (0.2% FS). The loop is chaotic near the flash thresholds, so a difference of a few microvolts in one residue moves one decision by a clock, and the fine run has the same sensitivity. Neither run carries a bit that changed inside its window.
 
-These runs simulated comp_pre from its schematic and the residue array from its extracted layout, with the final comparators and quantizer timing. The drawn comp_pre was redrawn while they ran, and the sign-off now simulates it from its extracted layout. The ss_cold comparison was started and had not finished when these figures were recorded. Run times are with five to seven other simulations sharing the eight cores.
+The tt and ff_hot runs simulated comp_pre from its schematic and the residue array from its extracted layout, with the final comparator and quantizer timing schematics. The ss_cold run simulated an intermediate drawing of comp_pre whose clock wiring kicked the preamplifier outputs at the comparator clock, so that V1 never fired and the loop stayed at +7. Both settings agree on that failure code by code. The comparator has been redrawn since (see the design notes), and the sign-off simulates the redrawn layout. Run times are with five to seven other simulations sharing the eight cores.
 
 The same testbench on the earlier design, whose StrongARMs were slowed with 76 fF latch loads, found 18 latched bits that changed inside their windows at the production settings and 10 of 30 codes that differed from the 1 ns run at tt. The fine run had no such change.
 
