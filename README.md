@@ -15,11 +15,26 @@ nap-sturdy is a microwatt delta-sigma ADC core for rail and current-sense teleme
 
 ## Results
 
-The figures below come from the `signoff run` of CI (commit CI_COMMIT) at the corners named, and give the worst case over the corners, inputs and mismatch samples of each row. The residue array and comp_pre are simulated from their extracted layouts, every other block from its schematic (transistor level, estimated wire loads).
+The figures below come from the `signoff run` of a fresh-clone `.ci/run` on commit a197493, whose circuits, testbenches and settings are those of this release. Each gives the worst case over the corners, inputs and mismatch samples of its row. The dc run at ff_hot and +0.7 of half FS had not finished when they were recorded. The residue array and comp_pre are simulated from their extracted layouts, every other block from its schematic (transistor level, estimated wire loads).
 
-RESULTS_TABLE
+| row | limit | result | where | state |
+|---|---|---|---|---|
+| stf2_error, extracted array and comp_pre, ten mismatch samples | 2% | 0.31% | ff_hot, sample 9 | met |
+| dc_code, DC code error after 100 clocks from reset | 1% FS | 0.00% FS in seven runs; the run at tt and 0.0 is void (5 bit changes inside a window) | tt, 0.0 of half FS | open |
+| power, analog with reference current | 40 uW | 24.50 and 24.51 uW at -0.7 and +0.7; no figure at 0.0 (void run) | tt, 1.8 V, 27 C | open |
+| power_stretch | 25 uW | 24.51 uW at +-0.7; no figure at 0.0 | tt | stretch |
+| noise, input-referred 10 Hz to 2 kHz, .noise estimate | 70 uVrms | 15.0 uVrms | ss_cold process and supply, 27 C | met |
+| stability_ota1, phase margin | 45 deg | 75.4 deg | ff_hot | met |
+| stability_ota2 | 45 deg | 55.6 deg | ff_hot | met |
+| stability_cm1, Tian probe in the CMFB path | 45 deg | 61.3 deg | ss_cold | met |
+| stability_cm2 | 45 deg | 81.8 deg | ff_hot | met |
+| startup, within 5% after the ramp and after a dip | 50 us | 0.64 us | ss_cold, 1 us ramp | met |
+| decision_margin (project row), last decision to a 45% duty CLK fall | 0.5 us | 1.11 us | ss_cold | met |
+| function_typ, function_corners | 1% FS | not measured, the sine run is stopped at 30 minutes | | open |
+| sndr, sndr_stretch, model_agreement | 68 dB, 74 dB, 0.5% FS | not measured | | the model is not built yet |
+| logic and flow rows | | not measured | | the decimator is not built yet |
 
-OTA1's own input noise is NOISE_OTA1 uVrms at worst (its own flicker and thermal limits are 25 and 2 uVrms), and the poly resistors' .noise output is within 0.003% of 4kTR. Noise is a `.noise` estimate of the loop filter with the DACs quiescent, because ngspice has no periodic noise analysis and its devices are silent in transient. Every row of the specification that is not met yet is listed, with its reason, in `signoff/pending`.
+OTA1's own input noise is 6.98 uVrms at worst (its own flicker and thermal limits are 25 and 2 uVrms), and the poly resistors' .noise output is within 0.003% of 4kTR. Noise is a `.noise` estimate of the loop filter with the DACs quiescent, because ngspice has no periodic noise analysis and its devices are silent in transient. Every row of the specification that is not met yet is listed, with its reason, in `signoff/pending`.
 
 The drawn core has its own configuration, `signoff/core.toml`, which checks DRC, LVS and extraction of residue_array and comp_pre and runs the core testbench on the extracted netlists. Its row core_stf2 reads 0.61% at worst of ten samples at tt in that run. The same testbench over tt, ss_cold and ff_hot with ten samples each (`signoff sim signoff/core.toml core --samples 10`) reads 0.68% at worst, at ff_hot. The extracted wiring adds about 58 fF to each top plate.
 
@@ -85,7 +100,7 @@ Design failures met on the way, with their causes and fixes, are in `doc/design_
 
 ## Simulation cost
 
-The whole modulator has 723 MOSFETs. Its runs are limited by the comparator decisions, which the production solver settings resolve with breakpoint windows (see `doc/solver_settings.md`). A dc run at tt with three other runs sharing the machine took 15 s a clock, and 27 s a clock with seven others. In the CI `signoff run` (commit CI_COMMIT), CI_SPEED. This misses the target of 3 s a clock and 20 minutes for the longest run, and each attempt is in `doc/attempts/speed.md`. A sine run of 259 clocks would take 65 to 115 minutes, so the sine testbench is stopped at 30 minutes in CI and the function rows stand in `signoff/pending`.
+The whole modulator has 723 MOSFETs. Its runs are limited by the comparator decisions, which the production solver settings resolve with breakpoint windows (see `doc/solver_settings.md`). A dc run at tt with three other runs sharing the machine took 15 s a clock, and 27 s a clock with seven others. In the fresh-clone `signoff run` on commit a197493, with eight or more runs sharing the eight cores, each dc run took about 47 minutes for 103 clocks (27 s a clock), and the whole `signoff run` needs about 90 minutes. This misses the target of 3 s a clock and 20 minutes for the longest run, and each attempt is in `doc/attempts/speed.md`. A sine run of 259 clocks would take 65 to 115 minutes, so the sine testbench is stopped at 30 minutes in CI and the function rows stand in `signoff/pending`.
 
 ## Testbenches
 

@@ -99,3 +99,6 @@ Symmetry alone was not enough. With AN and AP in a row beside CLKB (1.6 fF each)
 
 ## Top-plate wiring above the C_par budget
 The first extraction of the drawn array put 192 fF on each top plate besides the MIM units. About 134.5 fF of it lies inside the kit's MIM unit cells (2.5 fF to the unit's own bottom plate and 0.47 fF to the substrate for each 4.85 um unit), which scales with the units and hardly moves STF2. The wiring adds about 58 fF a side, against the 45 fF that the array sizing assumes and the plan's budget of 50 fF. It was 64 and 81 fF until each track switch was placed under its own top-plate spine. STF2 still holds with it (0.68% worst of ten samples at three corners in the core testbench).
+
+## Flash code latches changed state while holding
+In the dc run at tt and 0.0 of half FS, the latched flash bits T0 to T2 changed state about 220 ns after a CLK rise, while their latches hold, and T2 kept the wrong level to the end of the DAC window. The dc measurement voids such a run. The edge lies near V1EN, outside the breakpoint windows, and the latch is held only by a weak long-channel inverter. The other eight dc runs and the solver comparisons showed no such change. The cause is not yet known, so the case is listed as open.
