@@ -21,8 +21,10 @@ test:
 	python3 -m pytest -q tests
 
 # Whole sign-off on every configuration
+# Twelve runs share the eight cores, so the ninth dc run need not wait for a
+# whole dc run to end while the sine runs count down to their limit.
 signoff: all
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run -j 12 $$config || exit 1; done
 
 ci: all test signoff
 
