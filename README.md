@@ -100,7 +100,7 @@ Design failures met on the way, with their causes and fixes, are in `doc/design_
 
 ## Simulation cost
 
-The whole modulator has 723 MOSFETs. Its runs are limited by the comparator decisions, which the production solver settings resolve with breakpoint windows (see `doc/solver_settings.md`). A dc run at tt with three other runs sharing the machine took 15 s a clock, and 27 s a clock with seven others. In the fresh-clone `signoff run` on commit a197493, with eight or more runs sharing the eight cores, each dc run took about 47 minutes for 103 clocks (27 s a clock), and the whole `signoff run` needs about 90 minutes. This misses the target of 3 s a clock and 20 minutes for the longest run, and each attempt is in `doc/attempts/speed.md`. A sine run of 259 clocks would take 65 to 115 minutes, so the sine testbench is stopped at 30 minutes in CI and the function rows stand in `signoff/pending`.
+The whole modulator has 723 MOSFETs. Its runs are limited by the comparator decisions, which the production solver settings resolve with breakpoint windows (see `doc/solver_settings.md`). A dc run at tt with three other runs sharing the machine took 15 s a clock, and 27 s a clock with seven others. In the fresh-clone `signoff run` on commit a197493, with eight or more runs sharing the eight cores, each dc run took about 47 minutes for 103 clocks (27 s a clock). The whole `signoff run` of both configurations is estimated at 60 to 90 minutes, and no complete one has been timed yet. This misses the target of 3 s a clock and 20 minutes for the longest run, and each attempt is in `doc/attempts/speed.md`. A sine run of 259 clocks would take 65 to 115 minutes, so the sine testbench is stopped at 30 minutes in CI and the function rows stand in `signoff/pending`.
 
 ## Testbenches
 
