@@ -25,8 +25,9 @@ def main(argv=None):
     try:
         print(f"overload_post: reading {path}", flush=True)
         data = measure.read_wrdata(path)
-        result = measure.recovery(data)
-        flips = measure.code_flips(data, measure.code_windows(data))
+        windows = measure.code_windows(data)
+        result = measure.recovery(data, windows=windows)
+        flips = measure.code_flips(data, windows)
     except measure.MeasureError as error:
         print(f"overload_post: {error}", file=sys.stderr)
         return 1

@@ -268,9 +268,10 @@ def report_flips(flips, name, limit=5):
     return bool(flips)
 
 
-def recovery(data, span=8, tolerance=1.0):
+def recovery(data, span=8, tolerance=1.0, windows=None):
     """Clocks from a falling input step until every later span-clock mean of c holds its ideal value."""
-    windows = code_windows(data)
+    if windows is None:
+        windows = code_windows(data)
     time, vin = data["time"], data["vin"]
     codes = windows["codes"].astype(float)
     before = float(np.median(vin[time < windows["starts"][0]]))
@@ -281,7 +282,7 @@ def recovery(data, span=8, tolerance=1.0):
     if len(steps) != 1:
         raise MeasureError(f"the input crosses its midpoint {len(steps)} times, once expected")
     first = int(np.searchsorted(windows["starts"], steps[0]))
-    target = HALF_FS_CU * after / (HALF_FS_CU * INPUT_V_PER_CU)
+    target = after / INPUT_V_PER_CU
     means = np.convolve(codes[first:], np.ones(span) / span, mode="valid")
     if len(means) < span:
         raise MeasureError(f"{len(codes) - first} windows after the step, {2 * span - 1} needed")
