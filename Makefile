@@ -33,11 +33,13 @@ typ: all
 	signoff sim signoff/nap_sturdy.toml sine --corner tt
 	python3 scripts/measure.py codes build/signoff/nap_sturdy.sim.sine/spec/sine/tt/sine.dat
 
-# Crossed corners, each block's shortest testbench once
+# Crossed corners, each block's shortest testbench once; signoff sim takes no single
+# mismatch sample, so stf2, whose row has samples, runs with the first two
 CROSSED := ss_hot_low,ff_hot_low,sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_rc_low,ff_hot_rc_high
 corners: all
-	signoff sim benches/design.toml stability startup noise stf2 decision timing dc \
-		--corner $(CROSSED) --samples 1 --at dc_input=0.7 --out build/signoff/corners
+	signoff sim benches/design.toml stability startup noise decision timing dc \
+		--corner $(CROSSED) --samples 0 --at dc_input=0.7 --out build/signoff/corners
+	signoff sim benches/design.toml stf2 --corner $(CROSSED) --samples 2 --out build/signoff/corners_stf2
 
 # Whole-modulator mismatch, dc at the three inputs with five fixed seeds
 mc: all

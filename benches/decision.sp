@@ -1,5 +1,11 @@
 * Repeated decisions of comp_pre and comp_sa at two solver settings
-.include $ROOT/benches/decision_steps.inc
+* production solver setting: fine steps over the comparator decisions and the phase edges
+.include $ROOT/benches/step_guard.inc
+* the one comp_pre stands for both, and the one comp_sa for all seven
+xguard vdd xtiming.dbeld eld xtiming.dbck1 xpre.outx xpre.outy xpre.outx xpre.outy
++ xtiming.dbv1en xtiming.v1en v1enb xtiming.dbck2
++ xsa.outx xsa.outy xsa.outx xsa.outy xsa.outx xsa.outy xsa.outx xsa.outy
++ xsa.outx xsa.outy xsa.outx xsa.outy xsa.outx xsa.outy step_guard
 
 .param ts=2u
 
@@ -55,7 +61,7 @@ let runs = 0
 let nruns = 2
 let ncycles = 6
 let first_cycle = 2
-let tstop = 14u
+let tstop = 15u
 let complete = 1
 let expected = vector(12)
 let decisions = vector(24)
@@ -66,7 +72,7 @@ while case lt 12
   let case = case + 1
 end
 save v(vdd) v(clk) v(ck1) v(ck2) v(hq) v(f3) v(xpre.outx) v(xpre.outy) v(xsa.outx) v(xsa.outy)
-tran 5n 14u 0 10n
+tran 5n 15u 0 10n
 let vsup = v(vdd)[0]
 let ckpre = v(ck1) / vsup
 let cksa = v(ck2) / vsup
@@ -83,7 +89,7 @@ echo "production settings: $&npoints time points"
 * the same inputs at a 50 ps maximum step
 .control
 reset
-tran 5p 14u 0 50p
+tran 5p 15u 0 50p
 let vsup = v(vdd)[0]
 let ckpre = v(ck1) / vsup
 let cksa = v(ck2) / vsup

@@ -4,7 +4,8 @@
 * and tstop, and in the const plot the counter runs and the vectors expected (the input signs),
 * decisions and delays (2 x nruns x ncycles each). Cycle i is judged on the first comparator
 * clock rise after CLK rise first_cycle + i. A decision is the first time after that rise at
-* which a separation reaches 0.9, and its sign is read from the latched output 1 us later.
+* which a separation reaches 0.9, and its sign is read from the latched output 1 us later;
+* a decision whose latched output can't be read within the run counts as not made.
 .control
 
 * check that the run reached its end
@@ -35,9 +36,11 @@ while i lt ncycles
     let sign = 0
     if t_clock gt 0
       if t_decision gt 0
-        let sign = 1
-        if q_late lt 0.5
-          let sign = -1
+        if q_late gt -0.5
+          let sign = 1
+          if q_late lt 0.5
+            let sign = -1
+          end
         end
       end
     end

@@ -7,8 +7,13 @@
 
 .param ts=3.90625u
 
-* production solver setting: breakpoints over the comparator decisions
-.include $ROOT/benches/decision_steps.inc
+* production solver setting: fine steps over the comparator decisions and the phase edges
+.include $ROOT/benches/step_guard.inc
+xguard vdd xdut.xquant.xtiming.dbeld xdut.xquant.eld xdut.xquant.xtiming.dbck1
++ xdut.xquant.xhigh.outx xdut.xquant.xhigh.outy xdut.xquant.xlow.outx xdut.xquant.xlow.outy
++ xdut.xquant.xtiming.dbv1en xdut.xquant.xtiming.v1en xdut.xquant.v1enb xdut.xquant.xtiming.dbck2
++ xdut.xflash.x0.outx xdut.xflash.x0.outy xdut.xflash.x1.outx xdut.xflash.x1.outy xdut.xflash.x2.outx xdut.xflash.x2.outy xdut.xflash.x3.outx xdut.xflash.x3.outy
++ xdut.xflash.x4.outx xdut.xflash.x4.outy xdut.xflash.x5.outx xdut.xflash.x5.outy xdut.xflash.x6.outx xdut.xflash.x6.outy step_guard
 
 * supplies and reference
 vdd vdd 0 {vdd}

@@ -110,12 +110,3 @@ def test_solver_needs_both_times(tmp_path):
     result = run_post("solver_post.py", tmp_path)
     assert result.returncode != 0
     assert solver_post.run_times("Transient analysis time = 1\nTransient analysis time = 2\n") == [1.0, 2.0]
-
-
-def test_decision_steps_include_is_current():
-    print("committed breakpoint include against its generator")
-    import decision_steps
-    committed = (ROOT.parent / "benches" / "decision_steps.inc").read_text()
-    assert committed == decision_steps.include_text()
-    corners = committed.count("dstep_pre_start+") + committed.count("dstep_flash_start+")
-    assert corners == decision_steps.PRE_CORNERS + decision_steps.FLASH_CORNERS + 2

@@ -76,6 +76,13 @@ def test_frozen_decision_counts_and_withholds_delay():
     assert "decision_slowest_ns" not in figures
 
 
+def test_unread_decision_counts_as_not_made():
+    # the second comp_sa decision is latched 1 us after its clock, past the end of the runs
+    figures = run_deck("decision_unread.sp")
+    assert figures["decision_mismatches"] == 1
+    assert "decision_slowest_ns" not in figures
+
+
 def test_decisions_withheld_when_truncated():
     figures = run_deck("decision_truncated.sp")
     assert not any(name.startswith("decision_") for name in figures)
@@ -93,3 +100,18 @@ def test_idle_withheld_when_truncated():
     figures = run_deck("idle_truncated.sp")
     assert "idle_timing_na" not in figures
     assert "idle_array_na" not in figures
+
+
+# Solver step guard: a CK1 window opened by DBCK1 and shut by the decisions
+
+def test_step_guard_window():
+    figures = run_deck("step_guard_window.sp")
+    assert figures["coarse_step_ns"] <= 5.0
+    assert figures["fine_step_ns"] <= 0.26
+    assert figures["after_step_ns"] == pytest.approx(10.0, abs=0.01)
+
+
+def test_step_guard_stays_open_without_decision():
+    figures = run_deck("step_guard_undecided.sp")
+    assert figures["fine_step_ns"] <= 0.26
+    assert figures["after_step_ns"] <= 0.26

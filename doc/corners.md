@@ -13,7 +13,7 @@ The sign-off runs at tt, ss_cold (ss, 1.62 V, -40 C, resistors and capacitors hi
 
 ## Results
 
-All figures are from the schematic, except stf2, which simulates the residue array and comp_pre from their extracted layouts. The noise row runs at 27 C and 105 C at each corner, as the specification states it.
+All figures are from the schematic, except stf2 and timing, which simulate the residue array and comp_pre from their extracted layouts. The noise row runs at 27 C and 105 C at each corner, as the specification states it.
 
 | testbench | figure | limit | worst over the eight corners | where | state |
 |---|---|---|---|---|---|
@@ -23,13 +23,15 @@ All figures are from the schematic, except stf2, which simulates the residue arr
 | stability | pm_cm2_deg | at least 45 | 78.3 | ss_cold_rc_low | met |
 | startup | settle_us, ramps of 1 us and 1 ms and the supply dip | at most 50 | 0.47 | fs_cold, 1 us ramp | met |
 | noise | input_uvrms | at most 70 | 15.0 | ss_hot_low, 27 C | met |
-| stf2 | gain_error_pct, no mismatch | at most 2 | 0.14 | ff_hot_low | met |
-| timing | decision_margin_us | at least 0.5 | 0.37 at fs_cold; no figure at ff_hot_rc_high and fs_hot | fs_cold | missed |
+| stf2 | gain_error_pct, mismatch samples 1 and 2 | at most 2 | 0.213 | ss_cold_rc_low, sample 1 | met |
+| timing | decision_margin_us | at least 0.5 | 1.101 | ss_hot_low | met |
 
 The start-up current stays within its window at every crossed corner (0.85 to 1.27 uA), and the start-up device draws at most 6 pA once the bias has settled.
 
-The timing testbench missed at three corners. The comparator clocks there fall outside the breakpoint windows of the production solver settings, which follow the clocks of the three sign-off corners only (CK2 at 631 ns after the rise at ff_hot_rc_high against a window at 358 to 385 ns, and at 536 ns at fs_hot against 460 to 488 ns). Without the windows a StrongARM regenerates under a step much longer than its time constant, and the decision freezes. This is a fault of the simulation settings at those corners, not a measured fault of the circuit, but it is unproven either way, so the three cases are listed in `signoff/pending`. The decision and dc testbenches were not run at the crossed corners.
+The timing testbench, with the step guard of the production solver settings, finds every decision at the eight corners. The last decision ends 0.39 us (ff_hot_low) to 0.66 us (ss_hot_low) after the CLK rise, and CK2 comes 382 to 650 ns after it. With the earlier breakpoint windows at fixed delays the same testbench had printed no margin at ff_hot_rc_high and fs_hot and 0.37 us at fs_cold, because the clocks there fell outside the windows and the decisions froze; that was the solver, as the runs with the guard show (1.125, 1.217 and 1.255 us).
+
+The decision and dc testbenches were not run at the crossed corners: with the machine shared, a decision run (its reference at a 50 ps bound) takes 30 to 60 minutes and a dc run 40 to 60 minutes at each corner.
 
 ## Runs
 
-The stability, startup and noise figures come from one `signoff sim` run of `benches/design.toml` over the eight corners (5 minutes on three cores), before the comparators were last changed; none of these testbenches contains a comparator. The stf2 and timing figures come from runs with the final comparator and quantizer timing schematics.
+The stability, startup and noise figures come from one `signoff sim` run of `benches/design.toml` over the eight corners (5 minutes on three cores), before the comparators were last changed; none of these testbenches contains a comparator. The timing and stf2 figures come from `signoff sim benches/design.toml timing --samples 0` and `signoff sim benches/design.toml stf2 --samples 2` over the eight corners, with the step guard, the final comparator and quantizer timing schematics and the drawn array and comp_pre.

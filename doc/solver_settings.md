@@ -1,31 +1,57 @@
 # Solver settings of the whole-modulator testbenches
 
-The whole-modulator testbenches (dc, sine, overload and solver) run with trapezoidal integration, a 10 ns maximum step and breakpoint windows over the comparator decisions. The windows come from `benches/decision_steps.inc`, which `scripts/decision_steps.py` writes. A PWL source that drives only a 1 MOhm resistor repeats every clock and places a corner every 0.25 to 0.4 ns over two windows after the CLK rise, one over the 1.5-bit decisions and one over the flash. Every corner is a breakpoint, so the step stays short while a StrongARM regenerates and long elsewhere. The window positions follow the comparator clocks of each sign-off corner, which the corner's supply selects. The comparators carry no device that serves the solver.
+The whole-modulator testbenches (dc, sine, overload and solver) and the quantizer testbenches (timing, decision and stf2) run with trapezoidal integration, a 10 ns maximum step and the step guard of `benches/step_guard.inc`. The comparators carry no device that serves the solver.
+
+## The step guard
+
+A StrongARM regenerates with a time constant of some 0.2 ns at tt. ngspice lets its step grow by about two a step after an edge, so by the time a comparator clock comes out of its RC delay inside the quantizer the step has reached the 10 ns bound, and a latch that regenerates under such a step comes out wrong. A logic edge taken inside one 10 ns step also leaves trapezoidal integration ringing from step to step on the nodes behind it. Truncation-error control does not catch either: the nodes hold a few femtofarads.
+
+The guard sets breakpoints only where they are needed. Controlled sources read the quantizer's nodes without loading them. Each phase of quant_timing (ELD, CK1, V1EN, CK2) is made by an RC delay into a long-channel inverter, whose output (DBELD, DBCK1, DBV1EN, DBCK2) falls over some 10 ns before its phase rises. When that output falls below 90% of VDD, a coarse window opens (breakpoints every 5 ns); below 55%, some 3 ns before the phase, the window turns fine: a breakpoint every 0.25 ns for the comparator clocks CK1 and CK2, every 1 ns for the logic edges ELD and V1EN. The breakpoints come from an XSPICE oscillator whose frequency the window sets, through a bridge onto a 1 MOhm resistor; after every breakpoint ngspice cuts the step to a tenth of the spacing. A window shuts about 1.5 ns after its phase has settled (ELD high; V1EN high with the neutral gate V1ENB low) or after every comparator on it holds a latch separation of 60% of VDD. A comparator that never decides keeps its window open. Because the windows follow the circuit's own phases, they hold at every corner, for every input and with mismatch.
+
+The guard replaced breakpoint windows at fixed delays after the CLK rise, which followed the comparator clocks of the three sign-off corners only. Those windows left the V1EN edge (212 ns after the rise at tt) to a 10 ns step, and in the dc run at tt and 0.0 of half FS the ringing after that edge set three flash code latches inside their DAC window (see the design notes, "Flash code latches changed state while holding"). At crossed corners the clocks fell outside the windows.
+
+Any XSPICE device makes ngspice lower the truncation-error factor trtol from 7 to 1 for the whole circuit (it prints "Reducing trtol to 1 for xspice 'A' devices"). The production settings keep that, because the comparisons below were made with it. Restoring 7 (`set xtrtol=7`) gave the same codes in the fourteen-clock case below with 16% fewer time points and 10% less run time.
+
+Two known-answer decks in `tests/cases/` hold the guard: a window opened by DBCK1 and shut by the decisions (steps of at most 5 ns in the coarse part, 0.25 ns in the fine part, 10 ns after it), and one whose comparator never decides (the window stays open).
 
 ## Comparison with a fine step
 
-The `solver` testbench runs 30 DAC windows of the dc testbench at 0.7 of half FS twice, first at the production settings and then at a 1 ns maximum step with the same windows, and compares the codes window by window (`make solver`). Each run also counts the latched bits that change inside their DAC window.
+The `solver` testbench runs 30 DAC windows of the dc testbench twice, first at the production settings and then with the same guard at a 1 ns maximum step, and compares the codes window by window (`make solver`). Each run also counts the latched bits that change inside their DAC window.
 
-| corner | windows | codes that differ | largest running difference | flips, production | flips, 1 ns | run time, production | run time, 1 ns |
-|---|---|---|---|---|---|---|---|
-| tt | 30 | 4 | 2 cu | 0 | 0 | 883 s | 3326 s |
-| ff_hot | 30 | 13 | 4 cu | 0 | 0 | 891 s | 3245 s |
-| ss_cold | 30 | 0 | 0 cu | 0 | 0 | 931 s | 3858 s |
+The comparison with the step guard is recorded below once its runs have ended; until then the fourteen-clock comparison in the next section stands for it.
 
-Every difference is a pair of adjacent windows whose codes are exchanged (+9 and +11 against +11 and +9), so the running sum of the codes never departs from the fine run by more than 2 cu at tt and 4 cu at ff_hot, and the mean code of the 30 windows agrees within 0.07 cu (0.2% FS). The loop is chaotic near the flash thresholds, so a difference of a few microvolts in one residue moves one decision by a clock, and the fine run has the same sensitivity. Neither run carries a bit that changed inside its window.
+## Other checks of the settings
 
-The tt and ff_hot runs simulated comp_pre from its schematic and the residue array from its extracted layout, with the final comparator and quantizer timing schematics. The ss_cold run simulated an intermediate drawing of comp_pre whose clock wiring kicked the preamplifier outputs at the comparator clock, so that V1 never fired and the loop stayed at +7. Both settings agree on that failure code by code. The comparator has been redrawn since (see the design notes), and the sign-off simulates the redrawn layout. Run times are with five to seven other simulations sharing the eight cores.
+Fourteen clocks of the dc testbench at tt and 0.0 of half FS, the case whose earlier run was void (`signoff sim` of an experimental configuration, schematic with the extracted array and comp_pre):
 
-The same testbench on the earlier design, whose StrongARMs were slowed with 76 fF latch loads, found 18 latched bits that changed inside their windows at the production settings and 10 of 30 codes that differed from the 1 ns run at tt. The fine run had no such change.
+| settings | time points | codes of the nine DAC windows | bits changed inside a window |
+|---|---|---|---|
+| trapezoidal, 10 ns bound, fixed windows (earlier production) | not kept | not kept | 3 (T0 to T2 in window 9) |
+| trapezoidal, 10 ns bound, step guard (production) | 17 192 | +1 +1 -1 +1 -1 -1 +1 +1 -1 | 0 |
+| trapezoidal, 1 ns bound, step guard | 65 486 | the same | 0 |
+| damped trapezoidal (`option xmu=0.4`), 10 ns bound, step guard | 17 551 | the same | 0 |
+
+The same fourteen clocks with the fixed windows at a 1 ns bound, with gear integration or with `option xmu=0.4` had already shown no change inside a window. Damping is not needed once the guard steps the edges finely, so the production settings keep plain trapezoidal integration.
+
+The decision testbench (one comp_pre and one comp_sa at +-10 uV, +-100 uV and +-1 mV, production settings against a 50 ps bound) decides the same way at both settings:
+
+| corner | netlist of comp_pre | time points, production | time points, 50 ps | decisions that differ between the settings | decisions against the input sign | slowest decision, production / 50 ps |
+|---|---|---|---|---|---|---|
+| tt | schematic | 6361 | 282 233 | 0 | all right | 4.9 / 5.0 ns |
+| ss_cold | schematic | 11 346 | 306 745 | 0 | all right | 23.2 / 23.2 ns |
+| ff_hot | schematic | 5623 | 302 508 | 0 | all right | 3.0 / 3.0 ns |
+| tt | extracted | 7661 | 283 769 | 0 | comp_pre +1 at -10 uV and -100 uV | 17.4 / 17.4 ns |
+
+The runs are `signoff sim benches/design.toml decision --corner tt,ss_cold,ff_hot --schematic` and the same at tt without `--schematic`. The extracted comp_pre has an input offset between 0.1 and 1 mV, which both settings show alike (see the design notes, "Drawn comp_pre decided high at -100 uV").
+
+The timing testbench with the guard finds every decision at the three sign-off corners and at the eight crossed corners (see the crossed-corner table). At tt, ss_cold and ff_hot it gives the same margins as with the fixed windows within 0.5 ns (1.2821, 1.1057 and 1.3853 us against 1.2821, 1.1053 and 1.3856 us).
 
 ## Settings that were tried and dropped
 
-| setting | result at 30 windows | why it was dropped |
+| setting | result | why it was dropped |
 |---|---|---|
-| 50 ns maximum step with the windows | codes unrelated to the input (negative codes for +0.7 of half FS) at tt and ff_hot | the 10 ns bound is needed outside the windows |
+| fixed breakpoint windows over the two decisions, 10 ns bound elsewhere | right codes at the sign-off corners in 30 windows, but 3 bits changed inside a window at tt and 0.0, and no decision found at two crossed corners | the V1EN edge and the clocks of other corners lie outside the windows |
+| 50 ns maximum step with the fixed windows | codes unrelated to the input (negative codes for +0.7 of half FS) at tt and ff_hot | the 10 ns bound is needed outside the windows |
 | gear, 10 ns maximum step, no windows | V1 missed its decisions at tt; the codes settled near +6.5 against +10.5 | decisions froze without the windows |
-| KLU matrix solver with the windows | 29 of 30 codes differ from the 1 ns run at tt and 6 bits changed inside their windows | wrong codes |
-
-## Limits of the windows
-
-The windows follow the comparator clocks at tt, ss_cold and ff_hot only. The clock delays are RC delays of res_high_po, which move with the resistor corner, so at crossed corners the clocks can fall outside the windows. The timing testbench found flash decisions outside the windows at ff_hot_rc_high and fs_hot. Those runs are listed in the crossed-corner table and in `signoff/pending`.
+| KLU matrix solver with the fixed windows | 29 of 30 codes differ from the 1 ns run at tt and 6 bits changed inside their windows | wrong codes |
+| a gated 2.4 GHz sine on 1 pF in place of the oscillator, to hold the step by truncation error | no shorter steps inside the window | at 10 ns steps the sine aliases, and the truncation estimate never sees it |
