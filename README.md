@@ -38,7 +38,7 @@ OTA1's own input noise is 6.98 uVrms at worst (its own flicker and thermal limit
 
 The drawn core has its own configuration, `signoff/core.toml`, which checks DRC, LVS and extraction of residue_array and comp_pre and runs the core testbench on the extracted netlists. Its row core_stf2 reads 0.61% at worst of ten samples at tt in that run. The same testbench over tt, ss_cold and ff_hot with ten samples each (`signoff sim signoff/core.toml core --samples 10`) reads 0.68% at worst, at ff_hot. The extracted wiring adds about 58 fF to each top plate.
 
-Each whole-modulator run is void when any latched bit (HI, LO, T0 to T6) crosses its logic threshold later than 20 ns after the CLK fall that opens its DAC window. The dc and sine measurements then print only `code_flips` and fail. The solver settings were chosen against a 1 ns step, as `doc/solver_settings.md` records, and the crossed corners are in `doc/corners.md`.
+Each whole-modulator run is void when any latched bit (HI, LO, T0 to T6) crosses its logic threshold later than 20 ns after the CLK fall that opens its DAC window. The dc and sine measurements then print only `code_flips` and fail. The production solver settings (trapezoidal integration, a 10 ns bound, and a step guard that steps each comparator decision and phase edge at 0.25 to 1 ns, following the quantizer's own phases) and their checks against a fine step are in `doc/solver_settings.md`, and the crossed corners are in `doc/corners.md`.
 
 ## Getting started
 
@@ -114,7 +114,7 @@ The whole modulator has 723 MOSFETs. Its runs are limited by the comparator deci
 | startup | bias on a supply ramp and after a dip to 0.5 V for 10 us | settle_us, ib_final_ua, startup_leak_na |
 | timing | quantizer and flash with a 45% duty clock, y ramped across the thresholds | decision_margin_us |
 | core (signoff/core.toml) | the drawn array and both comp_pre alone, phases from the testbench, against an exact ladder | stf2_error_pct |
-| decision (design) | one comp_pre and one comp_sa at +-10 uV, +-100 uV and +-1 mV, production settings against a 50 ps step | decision_mismatches |
+| decision (design) | one comp_pre and one comp_sa at +-10 uV, +-100 uV and +-1 mV, production settings against a 50 ps step | decision_mismatches, decision_slowest_ns |
 | switching (design) | C_V1 drive and neutral switch overlap, idle current of quant_timing and the array at ff_hot | v1_overlap_on_ns, v1_overlap_off_ns |
 | solver (design) | 30 clocks of dc at the production settings and at a 1 ns step | code_differences, running_difference_cu |
 | overload (design) | 50 clocks at 1.2 of half FS, then 0.5 | recovery_clocks |

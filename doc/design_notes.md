@@ -101,7 +101,7 @@ Symmetry alone was not enough. With AN and AP in a row beside CLKB (1.6 fF each)
 The first extraction of the drawn array put 192 fF on each top plate besides the MIM units. About 134.5 fF of it lies inside the kit's MIM unit cells (2.5 fF to the unit's own bottom plate and 0.47 fF to the substrate for each 4.85 um unit), which scales with the units and hardly moves STF2. The wiring adds about 58 fF a side, against the 45 fF that the array sizing assumes and the plan's budget of 50 fF. It was 64 and 81 fF until each track switch was placed under its own top-plate spine. STF2 still holds with it (0.68% worst of ten samples at three corners in the core testbench).
 
 ## Flash code latches changed state while holding
-In the dc run at tt and 0.0 of half FS, the latched flash bits T0 to T2 changed state about 220 ns after a CLK rise, while their latches hold, and T2 kept the wrong level to the end of the DAC window. The dc measurement voids such a run. The same fourteen clocks reproduce it: the bits flip in window 9, some 5 ns after V1EN rises. ngspice took every V1EN edge (212 ns after the rise at tt) inside one 10 ns step, outside the breakpoint windows, and trapezoidal integration then rang from step to step on the quantizer's logic nodes (the flash latch inputs alternated between 0.98, 0.47 and 1.14 V), which set the code latches. The same fourteen clocks at a 1 ns maximum step, with gear integration or with damped trapezoidal integration (`option xmu=0.4`) give no change inside a window. The latch was not changed: it is a fault of the solver step over a logic edge, not of the circuit.
+In the dc run at tt and 0.0 of half FS, the latched flash bits T0 to T2 changed state about 220 ns after a CLK rise, while their latches hold, and T2 kept the wrong level to the end of the DAC window. The dc measurement voids such a run. The same fourteen clocks reproduce it: the bits flip in window 9, some 5 ns after V1EN rises. ngspice took every V1EN edge (212 ns after the rise at tt) inside one 10 ns step, outside the breakpoint windows, and trapezoidal integration then rang from step to step on the quantizer's logic nodes (the flash latch inputs alternated between 0.98, 0.47 and 1.14 V), which set the code latches. The same fourteen clocks at a 1 ns maximum step, with gear integration or with damped trapezoidal integration (`option xmu=0.4`) give no change inside a window. A rerun of the same deck on a later build of the same sources did not flip, since where the steps fall moves with the smallest change of the netlist. The latch was not changed: it is a fault of the solver step over a logic edge, not of the circuit.
 
 The breakpoint windows at fixed delays were replaced by a step guard (`benches/step_guard.inc`) that follows the quantizer's own phases: an XSPICE oscillator sets breakpoints from just before each phase edge (ELD, CK1, V1EN, CK2) until that phase has settled or its comparators have decided. It also removes the fixed windows' dependence on the corner, so the timing testbench now finds every decision at the crossed corners too.
 

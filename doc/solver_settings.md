@@ -18,7 +18,25 @@ Two known-answer decks in `tests/cases/` hold the guard: a window opened by DBCK
 
 The `solver` testbench runs 30 DAC windows of the dc testbench twice, first at the production settings and then with the same guard at a 1 ns maximum step, and compares the codes window by window (`make solver`). Each run also counts the latched bits that change inside their DAC window.
 
-The comparison with the step guard is recorded below once its runs have ended; until then the fourteen-clock comparison in the next section stands for it.
+The 30-window comparison has not been completed with the step guard. Its runs at tt and ff_hot (0.7 of half FS) and at tt (0.0) finished their production halves but were stopped in their 1 ns halves: with other simulations sharing the machine a 1 ns half takes two to four hours. The production halves, 30 windows each, carry no bit that changed inside its window:
+
+| corner, input | codes of the 30 windows at the production settings (step guard) | time points | bits changed inside a window |
+|---|---|---|---|
+| tt, 0.7 | +1 +5 +7 +11 +11 +13 +13 +15 +13 +11 +11 +11 +9 +11 +11 +9 +11 +11 +9 +11 +11 +11 +9 +11 +11 +11 +9 +11 +11 +11 | 42 225 | 0 |
+| ff_hot, 0.7 | +3 +7 +9 +11 +13 +15 +13 +11 +11 +11 +9 +9 +11 +11 +11 +11 +11 +9 +11 +9 +11 +11 +11 +11 +9 +11 +11 +11 +9 +11 | 37 616 | 0 |
+| tt, 0.0 | +1 +1 -1 +1 -1 -1 then +1 +1 -1 -1 repeated | 41 842 | 0 |
+
+Until the 1 ns halves are run, the fourteen-clock comparison of the next section, at the case that had failed, stands for the fine-step check of the guard, and `solver` stays a design-time target (`make solver`).
+
+The earlier comparison, with the fixed breakpoint windows, is kept below because it chose the 10 ns bound and trapezoidal integration that the guard keeps:
+
+| corner | windows | codes that differ | largest running difference | flips, production | flips, 1 ns | run time, production | run time, 1 ns |
+|---|---|---|---|---|---|---|---|
+| tt | 30 | 4 | 2 cu | 0 | 0 | 883 s | 3326 s |
+| ff_hot | 30 | 13 | 4 cu | 0 | 0 | 891 s | 3245 s |
+| ss_cold | 30 | 0 | 0 cu | 0 | 0 | 931 s | 3858 s |
+
+Every difference was a pair of adjacent windows whose codes are exchanged (+9 and +11 against +11 and +9), so the running sum of the codes never departed from the fine run by more than 2 cu at tt and 4 cu at ff_hot, and the mean code of the 30 windows agreed within 0.07 cu (0.2% FS). The loop is chaotic near the flash thresholds, so a difference of a few microvolts in one residue moves one decision by a clock, and the fine run has the same sensitivity. The ss_cold run of that comparison simulated an intermediate drawing of comp_pre that has since been redrawn. Those runs did not include the dc run at tt and 0.0, whose flash latches later changed state inside a window with those windows.
 
 ## Other checks of the settings
 
@@ -26,12 +44,13 @@ Fourteen clocks of the dc testbench at tt and 0.0 of half FS, the case whose ear
 
 | settings | time points | codes of the nine DAC windows | bits changed inside a window |
 |---|---|---|---|
-| trapezoidal, 10 ns bound, fixed windows (earlier production) | not kept | not kept | 3 (T0 to T2 in window 9) |
+| trapezoidal, 10 ns bound, fixed windows (earlier production), first run | not kept | not kept | 3 (T0 to T2 in window 9) |
+| the same, rerun on a later build of the same sources | 18 268 | the same as the guard | 0 |
 | trapezoidal, 10 ns bound, step guard (production) | 17 192 | +1 +1 -1 +1 -1 -1 +1 +1 -1 | 0 |
 | trapezoidal, 1 ns bound, step guard | 65 486 | the same | 0 |
 | damped trapezoidal (`option xmu=0.4`), 10 ns bound, step guard | 17 551 | the same | 0 |
 
-The same fourteen clocks with the fixed windows at a 1 ns bound, with gear integration or with `option xmu=0.4` had already shown no change inside a window. Damping is not needed once the guard steps the edges finely, so the production settings keep plain trapezoidal integration.
+The fixed windows flipped the latches in one run and not in its rerun: whether the ringing after an edge sets a latch depends on where the steps happen to fall, which moves with the smallest change of the netlist's extraction or ordering. A setting that holds only by chance is not a setting, so the edges are now stepped finely. The same fourteen clocks with the fixed windows at a 1 ns bound, with gear integration or with `option xmu=0.4` had already shown no change inside a window. Damping is not needed once the guard steps the edges finely, so the production settings keep plain trapezoidal integration. Run side by side, the fourteen clocks took 867 s with the guard and 815 s with the fixed windows (18 327 and 18 459 time points, 53 401 and 51 664 iterations), so the guard costs about 6% of the run time.
 
 The decision testbench (one comp_pre and one comp_sa at +-10 uV, +-100 uV and +-1 mV, production settings against a 50 ps bound) decides the same way at both settings:
 
