@@ -15,21 +15,21 @@ nap-sturdy is a microwatt delta-sigma ADC core for rail and current-sense teleme
 
 ## Results
 
-The figures below come from the `signoff run` of a fresh-clone `.ci/run` on commit a197493, whose circuits, testbenches and settings are those of this release. Each gives the worst case over the corners, inputs and mismatch samples of its row. The dc run at ff_hot and +0.7 of half FS had not finished when they were recorded. The residue array and comp_pre are simulated from their extracted layouts, every other block from its schematic (transistor level, estimated wire loads).
+The figures below come from the `signoff run` of a fresh-clone `.ci/run` on commit 433ff26, whose circuits, testbenches and solver settings are those of this release (the later commits change documents and the dc time-out only). Each gives the worst case over the corners, inputs and mismatch samples of its row. The residue array and comp_pre are simulated from their extracted layouts, every other block from its schematic (transistor level, estimated wire loads).
 
 | row | limit | result | where | state |
 |---|---|---|---|---|
-| stf2_error, extracted array and comp_pre, ten mismatch samples | 2% | 0.31% | ff_hot, sample 9 | met |
-| dc_code, DC code error after 100 clocks from reset | 1% FS | 0.00% FS in seven runs; the run at tt and 0.0 is void (5 bit changes inside a window) | tt, 0.0 of half FS | open |
-| power, analog with reference current | 40 uW | 24.50 and 24.51 uW at -0.7 and +0.7; no figure at 0.0 (void run) | tt, 1.8 V, 27 C | open |
-| power_stretch | 25 uW | 24.51 uW at +-0.7; no figure at 0.0 | tt | stretch |
+| stf2_error, extracted array and comp_pre, ten mismatch samples | 2% | 0.24% | ss_cold, sample 5 | met |
+| dc_code, DC code error after 100 clocks from reset | 1% FS | not recorded with the step guard: the nine dc runs of this sign-off had not ended when the figures were taken (70 minutes into the runs, with the machine slower than for commit a197493, where the runs without the guard read 0.00% FS in seven runs and one was void) | | not yet recorded |
+| power, analog with reference current | 40 uW | not recorded with the step guard (24.50 and 24.51 uW at -0.7 and +0.7 of half FS at tt on commit a197493) | tt, 1.8 V, 27 C | not yet recorded |
+| power_stretch | 25 uW | as power | tt | stretch |
 | noise, input-referred 10 Hz to 2 kHz, .noise estimate | 70 uVrms | 15.0 uVrms | ss_cold process and supply, 27 C | met |
 | stability_ota1, phase margin | 45 deg | 75.4 deg | ff_hot | met |
 | stability_ota2 | 45 deg | 55.6 deg | ff_hot | met |
 | stability_cm1, Tian probe in the CMFB path | 45 deg | 61.3 deg | ss_cold | met |
 | stability_cm2 | 45 deg | 81.8 deg | ff_hot | met |
 | startup, within 5% after the ramp and after a dip | 50 us | 0.64 us | ss_cold, 1 us ramp | met |
-| decision_margin (project row), last decision to a 45% duty CLK fall | 0.5 us | 1.11 us | ss_cold | met |
+| decision_margin (project row), last decision to a 45% duty CLK fall | 0.5 us | 1.106 us | ss_cold | met |
 | function_typ, function_corners | 1% FS | not measured, the sine run is stopped at 30 minutes | | open |
 | sndr, sndr_stretch, model_agreement | 68 dB, 74 dB, 0.5% FS | not measured | | the model is not built yet |
 | logic and flow rows | | not measured | | the decimator is not built yet |
@@ -100,7 +100,7 @@ Design failures met on the way, with their causes and fixes, are in `doc/design_
 
 ## Simulation cost
 
-The whole modulator has 723 MOSFETs. Its runs are limited by the comparator decisions, which the production solver settings resolve with breakpoint windows (see `doc/solver_settings.md`). A dc run at tt with three other runs sharing the machine took 15 s a clock, and 27 s a clock with seven others. In the fresh-clone `signoff run` on commit a197493, with eight or more runs sharing the eight cores, each dc run took about 47 minutes for 103 clocks (27 s a clock). The whole `signoff run` of both configurations is estimated at 60 to 90 minutes, and no complete one has been timed yet. This misses the target of 3 s a clock and 20 minutes for the longest run, and each attempt is in `doc/attempts/speed.md`. A sine run of 259 clocks would take 65 to 115 minutes, so the sine testbench is stopped at 30 minutes in CI and the function rows stand in `signoff/pending`.
+The whole modulator has 723 MOSFETs. Its runs are limited by the comparator decisions and the quantizer's logic edges, which the production solver settings step at 0.25 to 1 ns with the step guard, about 1230 time points a clock (see `doc/solver_settings.md`). In the fresh-clone `signoff run` on commit 433ff26, with nine to twelve runs sharing the eight cores, each dc run had used 51 minutes of processor time in 70 minutes and had not ended; on the same machine fourteen clocks alone with six other runs took 867 s (62 s a clock), against 370 to 430 s for the same clocks without the guard on the machine of commit a197493, where a whole dc run took about 47 minutes. This misses the target of 3 s a clock and 20 minutes for the longest run, and each attempt is in `doc/attempts/speed.md`. A sine run of 259 clocks would take well over an hour, so the sine testbench is stopped at 30 minutes in CI and the function rows stand in `signoff/pending`.
 
 ## Testbenches
 
