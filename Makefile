@@ -22,7 +22,7 @@ test:
 
 # Whole sign-off on every configuration
 # Twelve runs share the eight cores, so the ninth dc run need not wait for a
-# whole dc run to end while the sine runs count down to their limit.
+# whole dc run to end.
 signoff: all
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run -j 12 $$config || exit 1; done
 
@@ -30,8 +30,8 @@ ci: all test signoff
 
 # Whole modulator at tt, code by code
 typ: all
-	signoff sim signoff/nap_sturdy.toml sine --corner tt
-	python3 scripts/measure.py codes build/signoff/nap_sturdy.sim.sine/spec/sine/tt/sine.dat
+	signoff sim benches/design.toml sine --corner tt
+	python3 scripts/measure.py codes build/signoff/design.sim.sine/spec/sine/tt/sine.dat
 
 # Crossed corners, each block's shortest testbench once; signoff sim takes no single
 # mismatch sample, so stf2, whose row has samples, runs with the first two

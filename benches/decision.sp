@@ -2,7 +2,7 @@
 * production solver setting: fine steps over the comparator decisions and the phase edges
 .include $ROOT/benches/step_guard.inc
 * the one comp_pre stands for both, and the one comp_sa for all seven
-xguard vdd xtiming.dbeld eld xtiming.dbck1 xpre.outx xpre.outy xpre.outx xpre.outy
+xguard vdd clk xtiming.dbeld eld xtiming.dbck1 xpre.outx xpre.outy xpre.outx xpre.outy
 + xtiming.dbv1en xtiming.v1en v1enb xtiming.dbck2
 + xsa.outx xsa.outy xsa.outx xsa.outy xsa.outx xsa.outy xsa.outx xsa.outy
 + xsa.outx xsa.outy xsa.outx xsa.outy xsa.outx xsa.outy step_guard
@@ -72,7 +72,7 @@ while case lt 12
   let case = case + 1
 end
 save v(vdd) v(clk) v(ck1) v(ck2) v(hq) v(f3) v(xpre.outx) v(xpre.outy) v(xsa.outx) v(xsa.outy)
-tran 5n 15u 0 10n
+tran 5n 15u 0 40n
 let vsup = v(vdd)[0]
 let ckpre = v(ck1) / vsup
 let cksa = v(ck2) / vsup

@@ -9,7 +9,7 @@
 
 * production solver setting: fine steps over the comparator decisions and the phase edges
 .include $ROOT/benches/step_guard.inc
-xguard vdd xdut.xquant.xtiming.dbeld xdut.xquant.eld xdut.xquant.xtiming.dbck1
+xguard vdd clk xdut.xquant.xtiming.dbeld xdut.xquant.eld xdut.xquant.xtiming.dbck1
 + xdut.xquant.xhigh.outx xdut.xquant.xhigh.outy xdut.xquant.xlow.outx xdut.xquant.xlow.outy
 + xdut.xquant.xtiming.dbv1en xdut.xquant.xtiming.v1en xdut.xquant.v1enb xdut.xquant.xtiming.dbck2
 + xdut.xflash.x0.outx xdut.xflash.x0.outy xdut.xflash.x1.outx xdut.xflash.x1.outy xdut.xflash.x2.outx xdut.xflash.x2.outy xdut.xflash.x3.outx xdut.xflash.x3.outy

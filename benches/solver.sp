@@ -13,7 +13,7 @@ set num_threads=1
 save v(clk) v(rst_n) v(inp) v(inn) v(hi) v(lo) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) i(vdd) i(vref)
 
 * 30 DAC windows after the reset release, first at the production bound
-foreach bound 10n 1n
+foreach bound 40n 1n
   echo "solver: maximum step $bound"
   tran 5n 132.97u 0 $bound
   rusage trantime tranpoints

@@ -6,7 +6,7 @@
 .param ystep=0.28
 * production solver setting: fine steps over the comparator decisions and the phase edges
 .include $ROOT/benches/step_guard.inc
-xguard vdd xquant.xtiming.dbeld xquant.eld xquant.xtiming.dbck1
+xguard vdd clk xquant.xtiming.dbeld xquant.eld xquant.xtiming.dbck1
 + xquant.xhigh.outx xquant.xhigh.outy xquant.xlow.outx xquant.xlow.outy
 + xquant.xtiming.dbv1en xquant.xtiming.v1en xquant.v1enb xquant.xtiming.dbck2
 + xflash.x0.outx xflash.x0.outy xflash.x1.outx xflash.x1.outy xflash.x2.outx xflash.x2.outy xflash.x3.outx xflash.x3.outy
@@ -100,7 +100,7 @@ set num_threads=1
 save v(topp) v(topn) v(tp2) v(tn2) v(ck2) v(xquant.v1enb) v(yp) v(yn) v(target)
 
 * y at +14 cu, step that C_V1 puts on the top plates between V1EN and the flash clock at the third rise
-tran 2n 11.72u 0 10n
+tran 2n 11.72u 0 40n
 let pos_before = 99
 let pos_after = 99
 let ladder_pos = 99
@@ -124,7 +124,7 @@ set ladder_neg = "$&ladder_neg"
 * y at -14 cu, the same three clocks again
 let target_neg = -v(target)[0]
 alter vtarget dc = $&target_neg
-tran 2n 11.72u 0 10n
+tran 2n 11.72u 0 40n
 let neg_before = 99
 let neg_after = 99
 meas tran tneg_v1 when v(xquant.v1enb)=0.8 fall=3

@@ -3,7 +3,7 @@
 .include $ROOT/spice/flash.spice
 * production solver setting: fine steps over the comparator decisions and the phase edges
 .include $ROOT/benches/step_guard.inc
-xguard vdd xquant.xtiming.dbeld xquant.eld xquant.xtiming.dbck1
+xguard vdd clk xquant.xtiming.dbeld xquant.eld xquant.xtiming.dbck1
 + xquant.xhigh.outx xquant.xhigh.outy xquant.xlow.outx xquant.xlow.outy
 + xquant.xtiming.dbv1en xquant.xtiming.v1en xquant.v1enb xquant.xtiming.dbck2
 + xflash.x0.outx xflash.x0.outy xflash.x1.outx xflash.x1.outy xflash.x2.outx xflash.x2.outy xflash.x3.outx xflash.x3.outy
@@ -46,7 +46,7 @@ save v(clk) v(vdd) v(yp) v(yn) v(topp) v(topn) v(xquant.ck1) v(ck2) v(xquant.eld
 + v(xflash.x2.outx) v(xflash.x2.outy) v(xflash.x3.outx) v(xflash.x3.outy)
 + v(xflash.x4.outx) v(xflash.x4.outy) v(xflash.x5.outx) v(xflash.x5.outy)
 + v(xflash.x6.outx) v(xflash.x6.outy)
-tran 5n 54.6875u 0 10n
+tran 5n 54.6875u 0 40n
 
 * latch separations of the nine comparators, in parts of VDD
 let tstop = 54.6875u

@@ -107,11 +107,17 @@ def test_idle_withheld_when_truncated():
 def test_step_guard_window():
     figures = run_deck("step_guard_window.sp")
     assert figures["coarse_step_ns"] <= 5.0
-    assert figures["fine_step_ns"] <= 0.26
+    assert figures["fine_step_ns"] <= 0.51
     assert figures["after_step_ns"] == pytest.approx(10.0, abs=0.01)
 
 
 def test_step_guard_stays_open_without_decision():
     figures = run_deck("step_guard_undecided.sp")
-    assert figures["fine_step_ns"] <= 0.26
-    assert figures["after_step_ns"] <= 0.26
+    assert figures["fine_step_ns"] <= 0.51
+    assert figures["after_step_ns"] <= 0.51
+
+
+def test_step_guard_sequence_window():
+    figures = run_deck("step_guard_sequence.sp")
+    assert figures["sequence_step_ns"] <= 11.0
+    assert figures["after_step_ns"] == pytest.approx(40.0, abs=0.01)

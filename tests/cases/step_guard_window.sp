@@ -11,10 +11,10 @@ vhx hx 0 pwl(0 0.9 140n 0.9 141n 1.8)
 vhy hy 0 pwl(0 0.9 140n 0.9 141n 0)
 vlx lx 0 pwl(0 0.9 140n 0.9 141n 0)
 vly ly 0 pwl(0 0.9 140n 0.9 141n 1.8)
-* the other phases are idle: their inverter outputs high, ELD and V1EN done, flash decided
+* CLK low, the other phases idle: their inverter outputs high, ELD and V1EN done, flash decided
 vhigh high 0 1.8
 vlow low 0 0
-xguard vdd high high dbck1 hx hy lx ly high high low high
+xguard vdd low high high dbck1 hx hy lx ly high high low high
 + high low high low high low high low high low high low high low step_guard
 
 .control
