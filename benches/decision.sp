@@ -56,6 +56,7 @@ XNB2 f3o f3b 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 
 * storage for both runs, production settings first
 .control
 set num_threads=1
+option klu
 setplot const
 let runs = 0
 let nruns = 2
@@ -89,6 +90,7 @@ echo "production settings: $&npoints time points"
 * the same inputs at a 50 ps maximum step
 .control
 reset
+option klu
 tran 5p 15u 0 50p
 let vsup = v(vdd)[0]
 let ckpre = v(ck1) / vsup

@@ -10,6 +10,7 @@ rinn innsrc inn 100
 
 .control
 set num_threads=1
+option klu
 save v(clk) v(rst_n) v(inp) v(inn) v(hi) v(lo) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) i(vdd) i(vref)
 tran 5n 1011.7u 0 40n
 let clk = v(clk)

@@ -10,6 +10,7 @@ rinn innsrc inn 100
 
 .control
 set num_threads=1
+option klu
 save v(clk) v(rst_n) v(inp) v(inn) v(hi) v(lo) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) i(vdd) i(vref)
 
 * 30 DAC windows after the reset release, first at the production bound

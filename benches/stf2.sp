@@ -97,6 +97,7 @@ xflash vdd 0 vref ck2 topp topn vcm tp2 tn2 f0 f1 f2 f3 f4 f5 f6 f0b f1b f2b f3b
 
 .control
 set num_threads=1
+option klu
 save v(topp) v(topn) v(tp2) v(tn2) v(ck2) v(xquant.v1enb) v(yp) v(yn) v(target)
 
 * y at +14 cu, step that C_V1 puts on the top plates between V1EN and the flash clock at the third rise

@@ -39,6 +39,7 @@ xflash vdd 0 vref ck2 topp topn vcm tp2 tn2 f0 f1 f2 f3 f4 f5 f6 f0b f1b f2b f3b
 
 .control
 set num_threads=1
+option klu
 save v(clk) v(vdd) v(yp) v(yn) v(topp) v(topn) v(xquant.ck1) v(ck2) v(xquant.eld) v(xquant.v1enb)
 + v(hi) v(lo)
 + v(xquant.xhigh.outx) v(xquant.xhigh.outy) v(xquant.xlow.outx) v(xquant.xlow.outy)

@@ -105,5 +105,5 @@ In the dc run at tt and 0.0 of half FS, the latched flash bits T0 to T2 changed 
 
 The breakpoint windows at fixed delays were replaced by a step guard (`benches/step_guard.inc`) that follows the quantizer's own phases: an XSPICE oscillator sets breakpoints from just before each phase edge (ELD, CK1, V1EN, CK2) until that phase has settled or its comparators have decided. It also removes the fixed windows' dependence on the corner, so the timing testbench now finds every decision at the crossed corners too.
 
-## Drawn comp_pre decided high at -100 uV
-The decision testbench at tt with the extracted comp_pre decided +1 for -10 uV and -100 uV and -1 for -1 mV, at the production settings and at a 50 ps bound alike, and its decisions took 15 to 17 ns against 5 ns with the schematic (`signoff sim benches/design.toml decision --corner tt`, and the same with `--schematic`, which decided every sign right). The drawn wiring leaves an input-referred offset between 0.1 and 1 mV and adds load on the latch nodes. comp_pre sets the 1.5-bit thresholds at +-4 cu of the residue, where one cu is about 20 mV, so 1 mV is 0.05 cu, and the flash covers +-8 cu, so the offset is far inside what the loop absorbs, and the cell was left as drawn. The decision testbench is therefore judged on the schematic for the sign of each decision and on both netlists for agreement between the two solver settings.
+## Drawn comp_pre decided high at -1 mV
+The decision testbench at tt with the extracted comp_pre decides +1 for -10 uV, -100 uV and -1 mV, at the production settings and at a 50 ps bound alike, and its decisions take 15 to 17 ns against 5 ns with the schematic (`signoff sim benches/design.toml decision --corner tt`, and the same with `--schematic`, which decides every sign right). An earlier run read -1 at -1 mV, but that run ended before the latched output of its last decision could be read, and the testbench then counted an unread output as negative. The drawn wiring therefore leaves an input-referred offset above 1 mV and adds load on the latch nodes. comp_pre sets the 1.5-bit thresholds at +-4 cu of the residue, where one cu is about 20 mV, so an offset of a few millivolts is a small part of a cu. The flash covers +-8 cu, which is far more than the loop needs to absorb such an offset, so the cell was left as drawn. Its offset has not been measured beyond these three inputs. The decision testbench is therefore judged on the schematic for the sign of each decision and on both netlists for agreement between the two solver settings.

@@ -1,32 +1,34 @@
 # Solver settings of the whole-modulator testbenches
 
-The whole-modulator testbenches (dc, sine, overload and solver) and the quantizer testbenches (timing, decision and stf2) run with trapezoidal integration, a 10 ns maximum step and the step guard of `benches/step_guard.inc`. The comparators carry no device that serves the solver.
+The whole-modulator testbenches (dc, sine, overload and solver) and the quantizer testbenches (timing, decision and stf2) run with trapezoidal integration, a 40 ns maximum step and the step guard of `benches/step_guard.inc`. The comparators carry no device that serves the solver.
 
 ## The step guard
 
-A StrongARM regenerates with a time constant of some 0.2 ns at tt. ngspice lets its step grow by about two a step after an edge, so by the time a comparator clock comes out of its RC delay inside the quantizer the step has reached the 10 ns bound, and a latch that regenerates under such a step comes out wrong. A logic edge taken inside one 10 ns step also leaves trapezoidal integration ringing from step to step on the nodes behind it. Truncation-error control does not catch either: the nodes hold a few femtofarads.
+A StrongARM regenerates with a time constant of some 0.2 ns at tt. ngspice lets its step grow by about two a step after an edge, so by the time a comparator clock comes out of its RC delay inside the quantizer the step can be many nanoseconds long, and a latch that regenerates under such a step comes out wrong. A logic edge taken inside one long step also leaves trapezoidal integration ringing from step to step on the nodes behind it. Truncation-error control does not catch either, because the nodes hold a few femtofarads.
 
-The guard sets breakpoints only where they are needed. Controlled sources read the quantizer's nodes without loading them. Each phase of quant_timing (ELD, CK1, V1EN, CK2) is made by an RC delay into a long-channel inverter, whose output (DBELD, DBCK1, DBV1EN, DBCK2) falls over some 10 ns before its phase rises. When that output falls below 90% of VDD, a coarse window opens (breakpoints every 5 ns); below 55%, some 3 ns before the phase, the window turns fine: a breakpoint every 0.25 ns for the comparator clocks CK1 and CK2, every 1 ns for the logic edges ELD and V1EN. The breakpoints come from an XSPICE oscillator whose frequency the window sets, through a bridge onto a 1 MOhm resistor; after every breakpoint ngspice cuts the step to a tenth of the spacing. A window shuts about 1.5 ns after its phase has settled (ELD high; V1EN high with the neutral gate V1ENB low) or after every comparator on it holds a latch separation of 60% of VDD. A comparator that never decides keeps its window open. Because the windows follow the circuit's own phases, they hold at every corner, for every input and with mismatch.
+The guard sets breakpoints only where they are needed. Controlled sources read the quantizer's nodes without loading them. From the CLK rise until every flash comparator has decided, a sequence window sets a breakpoint every 20 ns, which keeps each step below about 10 ns while the phases run. Each phase of quant_timing (ELD, CK1, V1EN, CK2) is made by an RC delay into a long-channel inverter, whose output (DBELD, DBCK1, DBV1EN, DBCK2) falls over some 10 ns before its phase rises. When that output falls below 90% of VDD, a coarse window opens (breakpoints every 5 ns). Below 55%, some 3 ns before the phase, the window turns fine, with a breakpoint every 0.5 ns for the comparator clocks CK1 and CK2 and every 1 ns for the logic edges ELD and V1EN. The breakpoints come from an XSPICE oscillator whose frequency the window sets, through a bridge onto a 1 MOhm resistor, and after every breakpoint ngspice cuts the step to a tenth of the spacing. A window shuts about 1.5 ns after its phase has settled (ELD high; V1EN high with the neutral gate V1ENB low) or after every comparator on it holds a latch separation of 60% of VDD. A comparator that never decides keeps its window open. Because the windows follow the circuit's own phases, they hold at every corner, for every input and with mismatch. Outside the windows, from the flash decisions to the next CLK rise, the loop filter only integrates, and truncation-error control sets the step up to the 40 ns bound.
+
+The sequence window is what allows the 40 ns bound. Without it a step of 20 or 40 ns can pass over the whole fall of an inverter output, so the coarse window never opens and the fine one opens late (see the table of dropped settings). With it, the fall is seen as it was under the former 10 ns bound.
 
 The guard replaced breakpoint windows at fixed delays after the CLK rise, which followed the comparator clocks of the three sign-off corners only. Those windows left the V1EN edge (212 ns after the rise at tt) to a 10 ns step, and in the dc run at tt and 0.0 of half FS the ringing after that edge set three flash code latches inside their DAC window (see the design notes, "Flash code latches changed state while holding"). At crossed corners the clocks fell outside the windows.
 
-Any XSPICE device makes ngspice lower the truncation-error factor trtol from 7 to 1 for the whole circuit (it prints "Reducing trtol to 1 for xspice 'A' devices"). The production settings keep that, because the comparisons below were made with it. Restoring 7 (`set xtrtol=7`) gave the same codes in the fourteen-clock case below with 16% fewer time points and 10% less run time.
+Any XSPICE device makes ngspice lower the truncation-error factor trtol from 7 to 1 for the whole circuit (it prints "Reducing trtol to 1 for xspice 'A' devices"). The production settings keep trtol at 1. Restoring 7 (`set xtrtol=7`) saves about a fifth of the time points, but it moved a code away from the 1 ns run within nine windows, where every setting with trtol at 1 agreed with it (see the fourteen-clock table below).
 
-Two known-answer decks in `tests/cases/` hold the guard: a window opened by DBCK1 and shut by the decisions (steps of at most 5 ns in the coarse part, 0.25 ns in the fine part, 10 ns after it), and one whose comparator never decides (the window stays open).
+Three known-answer decks in `tests/cases/` hold the guard: a window opened by DBCK1 and shut by the decisions (steps of at most 5 ns in the coarse part, 0.5 ns in the fine part, and the bound after it), one whose comparator never decides (the window stays open), and the sequence window (steps of at most 11 ns from the CLK rise to the flash decisions, 40 ns after them).
 
 ## Comparison with a fine step
 
 The `solver` testbench runs 30 DAC windows of the dc testbench twice, first at the production settings and then with the same guard at a 1 ns maximum step, and compares the codes window by window (`make solver`). Each run also counts the latched bits that change inside their DAC window.
 
-The 30-window comparison has not been completed with the step guard. Its runs at tt and ff_hot (0.7 of half FS) and at tt (0.0) finished their production halves but were stopped in their 1 ns halves: with other simulations sharing the machine a 1 ns half takes two to four hours. The production halves, 30 windows each, carry no bit that changed inside its window:
+The 30-window comparison has not been completed with the step guard. Its runs at tt and ff_hot (0.7 of half FS) and at tt (0.0) finished their production halves but were stopped in their 1 ns halves, because with other simulations sharing the machine a 1 ns half takes two to four hours. Those production halves ran the former guard (10 ns bound, fine steps every 0.25 ns, no sequence window) and carry no bit that changed inside its window:
 
-| corner, input | codes of the 30 windows at the production settings (step guard) | time points | bits changed inside a window |
+| corner, input | codes of the 30 windows at the former guard settings | time points | bits changed inside a window |
 |---|---|---|---|
 | tt, 0.7 | +1 +5 +7 +11 +11 +13 +13 +15 +13 +11 +11 +11 +9 +11 +11 +9 +11 +11 +9 +11 +11 +11 +9 +11 +11 +11 +9 +11 +11 +11 | 42 225 | 0 |
 | ff_hot, 0.7 | +3 +7 +9 +11 +13 +15 +13 +11 +11 +11 +9 +9 +11 +11 +11 +11 +11 +9 +11 +9 +11 +11 +11 +11 +9 +11 +11 +11 +9 +11 | 37 616 | 0 |
 | tt, 0.0 | +1 +1 -1 +1 -1 -1 then +1 +1 -1 -1 repeated | 41 842 | 0 |
 
-Until the 1 ns halves are run, the fourteen-clock comparison of the next section, at the case that had failed, stands for the fine-step check of the guard, and `solver` stays a design-time target (`make solver`).
+Until the 1 ns halves are run, the fourteen-clock comparisons of the next section stand for the fine-step check of the guard, and `solver` stays a design-time target (`make solver`).
 
 The earlier comparison, with the fixed breakpoint windows, is kept below because it chose the 10 ns bound and trapezoidal integration that the guard keeps:
 
@@ -39,6 +41,18 @@ The earlier comparison, with the fixed breakpoint windows, is kept below because
 Every difference was a pair of adjacent windows whose codes are exchanged (+9 and +11 against +11 and +9), so the running sum of the codes never departed from the fine run by more than 2 cu at tt and 4 cu at ff_hot, and the mean code of the 30 windows agreed within 0.07 cu (0.2% FS). The loop is chaotic near the flash thresholds, so a difference of a few microvolts in one residue moves one decision by a clock, and the fine run has the same sensitivity. The ss_cold run of that comparison simulated an intermediate drawing of comp_pre that has since been redrawn. Those runs did not include the dc run at tt and 0.0, whose flash latches later changed state inside a window with those windows.
 
 ## Other checks of the settings
+
+Fourteen clocks of the dc testbench at tt and 0.7 of half FS chose the present settings (`signoff sim` of an experimental configuration, schematic with the extracted array and comp_pre). Each run shared the eight cores with four to seven other simulations, so the run times compare only roughly. No run had a bit that changed inside its window.
+
+| settings | time points | codes of the nine DAC windows | run time |
+|---|---|---|---|
+| former production: 10 ns bound, guard with fine steps every 0.25 ns, no sequence window | 17 482 | +1 +5 +7 +11 +11 +13 +13 +15 +13 | 732 s |
+| the same at a 1 ns bound | 65 474 | the same | 2090 s |
+| 40 ns bound, sequence window (a breakpoint every 25 ns), fine steps every 0.25 ns | 14 487 | the same | 684 s |
+| 40 ns bound, sequence window (every 25 ns), fine steps every 0.5 ns | 10 850 | the same | 581 s |
+| as the last, with trtol restored to 7 | 8560 | +1 +5 +7 +11 +11 +13 +13 +13 +13 | 354 s |
+
+The production guard sets the sequence breakpoints every 20 ns rather than 25 ns, which keeps its steps below 10.5 ns, as the former bound did, instead of 13 ns. Every setting with trtol at 1 gives the codes of the 1 ns run in all nine windows, which the earlier 30-window production run at this corner and input also began with.
 
 Fourteen clocks of the dc testbench at tt and 0.0 of half FS, the case whose earlier run was void (`signoff sim` of an experimental configuration, schematic with the extracted array and comp_pre):
 
@@ -70,6 +84,10 @@ The timing testbench with the guard finds every decision at the three sign-off c
 | setting | result | why it was dropped |
 |---|---|---|
 | fixed breakpoint windows over the two decisions, 10 ns bound elsewhere | right codes at the sign-off corners in 30 windows, but 3 bits changed inside a window at tt and 0.0, and no decision found at two crossed corners | the V1EN edge and the clocks of other corners lie outside the windows |
+| 40 ns maximum step with the guard but no sequence window, trtol at 7 | codes unrelated to the input in fourteen clocks at tt and 0.7 (a first code of -1, three of -1 in nine windows) | steps of 25 ns passed over the fall of DBCK1, so the fine window opened late |
+| 20 ns maximum step with the guard but no sequence window, trtol at 7 | one code of -1 among codes of +11 to +15 at tt and 0.7 | as above |
+| 40 ns maximum step with the guard but no sequence window, trtol at 1 | the codes of the 1 ns run in nine windows | the coarse window opened in time only because truncation-error control happened to keep the steps short before CK1 |
+| trtol restored to 7 with the production guard | one code of nine differs from the 1 ns run at tt and 0.7 | less accurate than every setting with trtol at 1 |
 | 50 ns maximum step with the fixed windows | codes unrelated to the input (negative codes for +0.7 of half FS) at tt and ff_hot | the 10 ns bound is needed outside the windows |
 | gear, 10 ns maximum step, no windows | V1 missed its decisions at tt; the codes settled near +6.5 against +10.5 | decisions froze without the windows |
 | KLU matrix solver with the fixed windows | 29 of 30 codes differ from the 1 ns run at tt and 6 bits changed inside their windows | wrong codes |
