@@ -85,13 +85,13 @@ The landed circuits were read device by device, and short block testbenches and 
    * - R12
      - With trapezoidal integration and a 10 ns step bound, latched code bits changed state in the middle of a clock period in 4 to 24 of 99 clocks of every dc run. The dc measurement read the codes before the rise and never saw it, but the DAC did.
      - blocking
-     - The dc, sine and overload measurements void a run in which any latched bit crosses its logic threshold later than 20 ns after the CLK fall that opens its DAC window, and print the count as ``code_flips``. The solver settings (trapezoidal, 10 ns bound, and a step guard that puts breakpoints over each comparator decision and phase edge, following the quantizer's own phases) were chosen by comparing 30 clocks of a dc run with the same clocks at a 1 ns bound, at tt and ff_hot. Fixed breakpoint windows, the earlier setting, left the V1EN edge to a 10 ns step, and the ringing after it set three flash latches in the dc run at tt and 0.0; the guard removed it.
+     - The dc, sine and overload measurements void a run in which any latched bit crosses its logic threshold later than 20 ns after the CLK fall that opens its DAC window, and print the count as ``code_flips``. The solver settings (trapezoidal, 40 ns bound, KLU, and a step guard that follows the quantizer's own phases, with breakpoints through the phase sequence and over each comparator decision and phase edge) were chosen by comparing dc runs with the same clocks at a 1 ns bound: 30 clocks at tt and ff_hot with the earlier fixed windows, and 14 clocks at tt with the guard. Fixed breakpoint windows, the earlier setting, left the V1EN edge to a 10 ns step, and the ringing after it set three flash latches in the dc run at tt and 0.0; the guard removed it.
      - known-answer tests of the window check (a flip in either direction, early and late in a window, inside and outside the 20 ns guard); the ``solver`` testbench; ``dc_code`` and function rows
    * - R13
      - The StrongARMs were slowed for the solver (tail W 0.42 L 8, 76 fF on each latch output). At ss_cold decisions took 240 to 726 ns, and the 18 loads cost about 0.7 uW.
      - serious
      - comp_pre and comp_sa are fast StrongARMs again, with no load that serves only the solver.
-     - ``decision`` testbench at tt, ss_cold and ff_hot: no decision differs between the production settings and a 50 ps bound for +-10 uV, +-100 uV and +-1 mV (schematic, step guard; slowest 4.9 ns at tt, 23 ns at ss_cold and 3.0 ns at ff_hot). The drawn comp_pre decides the same at both settings, with an offset between 0.1 and 1 mV (see the design notes).
+     - ``decision`` testbench at tt, ss_cold and ff_hot: no decision differs between the production settings and a 50 ps bound for +-10 uV, +-100 uV and +-1 mV (extracted comp_pre, schematic comp_sa; slowest 17.5 ns at tt, 41.9 ns at ss_cold and 10.7 ns at ff_hot). The drawn comp_pre decides +1 at -10 uV and -100 uV at every corner, and at -1 mV at tt and ff_hot, at both settings alike, an offset above 1 mV (see the design notes). With the schematic comp_pre and the former guard every sign was right.
    * - R14
      - At ss_cold a 1 mV flash decision ended about 1.71 us after the CLK rise, 50 ns before the fall of a 45% duty clock.
      - serious
@@ -140,5 +140,5 @@ The landed circuits were read device by device, and short block testbenches and 
    * - R23
      - A whole-modulator clock took 5.2 to 9.5 s against 3 s, the sine run 27 minutes and CI 46 minutes.
      - serious
-     - Only the nodes that are read are saved, and the solver bound is placed only where decisions need it. The target is still missed: a clock takes 15 s or more at the production settings with other runs sharing the machine, because the decisions and phase edges need steps of 0.25 to 1 ns (about 1230 time points a clock).
+     - Only the nodes that are read are saved, and the solver bound is placed only where decisions need it. The step guard, a 40 ns bound and the KLU matrix solver bring a clock to about 800 time points. The target is still missed: a clock takes about 24 s with other runs sharing the machine, the longest sign-off run (dc at ss_cold) 69 minutes and CI 83 minutes.
      - time per clock in the README; attempts recorded; ``speed`` in ``signoff/pending``

@@ -15,14 +15,14 @@ nap-sturdy is a microwatt delta-sigma ADC core for rail and current-sense teleme
 
 ## Results
 
-The figures below come from the `signoff run` of a fresh-clone `.ci/run` on commit 433ff26, whose circuits, testbenches and solver settings are those of this release (the later commits change documents and the dc time-out only). Each gives the worst case over the corners, inputs and mismatch samples of its row. The residue array and comp_pre are simulated from their extracted layouts, every other block from its schematic (transistor level, estimated wire loads).
+The figures below come from the `signoff run` of a fresh-clone `.ci/run` on commit 7653264, whose circuits and solver settings are those of this release (the later commits change documents and the reference half of the decision testbench only). Each gives the worst case over the corners, inputs and mismatch samples of its row. The residue array and comp_pre are simulated from their extracted layouts, every other block from its schematic (transistor level, estimated wire loads).
 
 | row | limit | result | where | state |
 |---|---|---|---|---|
 | stf2_error, extracted array and comp_pre, ten mismatch samples | 2% | 0.24% | ss_cold, sample 5 | met |
-| dc_code, DC code error after 100 clocks from reset | 1% FS | not recorded with the step guard: the nine dc runs of this sign-off had not ended when the figures were taken (70 minutes into the runs, with the machine slower than for commit a197493, where the runs without the guard read 0.00% FS in seven runs and one was void) | | not yet recorded |
-| power, analog with reference current | 40 uW | not recorded with the step guard (24.50 and 24.51 uW at -0.7 and +0.7 of half FS at tt on commit a197493) | tt, 1.8 V, 27 C | not yet recorded |
-| power_stretch | 25 uW | as power | tt | stretch |
+| dc_code, DC code error after 100 clocks from reset | 1% FS | 0.10% FS (0.00% FS in the other eight runs, no latched bit changed inside its window) | ff_hot, -0.7 of half FS | met |
+| power, analog with reference current | 40 uW | 24.56 uW (24.46 to 24.56 over the three inputs) | tt, 1.8 V, 27 C, +0.7 of half FS | met |
+| power_stretch | 25 uW | 24.56 uW | tt | stretch, met |
 | noise, input-referred 10 Hz to 2 kHz, .noise estimate | 70 uVrms | 15.0 uVrms | ss_cold process and supply, 27 C | met |
 | stability_ota1, phase margin | 45 deg | 75.4 deg | ff_hot | met |
 | stability_ota2 | 45 deg | 55.6 deg | ff_hot | met |
@@ -30,15 +30,17 @@ The figures below come from the `signoff run` of a fresh-clone `.ci/run` on comm
 | stability_cm2 | 45 deg | 81.8 deg | ff_hot | met |
 | startup, within 5% after the ramp and after a dip | 50 us | 0.64 us | ss_cold, 1 us ramp | met |
 | decision_margin (project row), last decision to a 45% duty CLK fall | 0.5 us | 1.106 us | ss_cold | met |
-| function_typ, function_corners | 1% FS | not measured, the sine run is stopped at 30 minutes | | open |
+| function_typ, function_corners | 1% FS | not measured in the sign-off, whose time the 259-clock sine run does not fit | | open |
 | sndr, sndr_stretch, model_agreement | 68 dB, 74 dB, 0.5% FS | not measured | | the model is not built yet |
 | logic and flow rows | | not measured | | the decimator is not built yet |
 
+The sign-off notes that the operating point of the dc run at ss_cold and 0.0 of half FS converged only through ngspice's transient fallback. RST_N holds the integrators shorted and c at -1 for the first three clocks, so that run also starts from a known state, and its code error is 0.00% FS.
+
 OTA1's own input noise is 6.98 uVrms at worst (its own flicker and thermal limits are 25 and 2 uVrms), and the poly resistors' .noise output is within 0.003% of 4kTR. Noise is a `.noise` estimate of the loop filter with the DACs quiescent, because ngspice has no periodic noise analysis and its devices are silent in transient. Every row of the specification that is not met yet is listed, with its reason, in `signoff/pending`.
 
-The drawn core has its own configuration, `signoff/core.toml`, which checks DRC, LVS and extraction of residue_array and comp_pre and runs the core testbench on the extracted netlists. Its row core_stf2 reads 0.61% at worst of ten samples at tt in that run. The same testbench over tt, ss_cold and ff_hot with ten samples each (`signoff sim signoff/core.toml core --samples 10`) reads 0.68% at worst, at ff_hot. The extracted wiring adds about 58 fF to each top plate.
+The drawn core has its own configuration, `signoff/core.toml`, which checks DRC, LVS and extraction of residue_array and comp_pre and runs the core testbench on the extracted netlists. Its row core_stf2 reads 0.61% at worst of ten samples at tt in that run, and its planted fault (an open array unit) fails LVS as it must. The same testbench over tt, ss_cold and ff_hot with ten samples each (`signoff sim signoff/core.toml core --samples 10`) reads 0.68% at worst, at ff_hot. The extracted wiring adds about 58 fF to each top plate.
 
-Each whole-modulator run is void when any latched bit (HI, LO, T0 to T6) crosses its logic threshold later than 20 ns after the CLK fall that opens its DAC window. The dc and sine measurements then print only `code_flips` and fail. The production solver settings (trapezoidal integration, a 10 ns bound, and a step guard that steps each comparator decision and phase edge at 0.25 to 1 ns, following the quantizer's own phases) and their checks against a fine step are in `doc/solver_settings.md`, and the crossed corners are in `doc/corners.md`.
+Each whole-modulator run is void when any latched bit (HI, LO, T0 to T6) crosses its logic threshold later than 20 ns after the CLK fall that opens its DAC window. The dc and sine measurements then print only `code_flips` and fail. The production solver settings (trapezoidal integration, a 40 ns bound, the KLU matrix solver, and a step guard that follows the quantizer's own phases, with steps below 10 ns while the phases run and breakpoints every 0.5 to 1 ns over each comparator decision and phase edge) and their checks against a fine step are in `doc/solver_settings.md`, and the crossed corners are in `doc/corners.md`.
 
 ## Getting started
 
@@ -52,14 +54,14 @@ It installs what the build needs (libopenblas-dev, and numpy, scipy, pytest and 
 
 | target | what it runs |
 |---|---|
-| `make typ` | the whole modulator at tt, with V1, V2 and the combined code printed clock by clock |
+| `make typ` | the sine testbench (whole modulator, 1 kHz at -3 dBFS) at tt, with V1, V2 and the combined code printed clock by clock |
 | `make core` | draws residue_array and comp_pre into `build/layout` |
 | `make solver` | 30 clocks of dc at the production solver settings and at a 1 ns step, code by code |
 | `make corners` | each block's shortest testbench at the eight crossed corners |
 | `make mc` | dc at the three inputs with five fixed seeds at tt, ss_cold and ff_hot |
 | `make overload` | 50 clocks at 1.2 of half FS, then 0.5, and the clocks until the code settles |
 
-The design-time targets use `benches/design.toml`, which adds the crossed corners and the design-time testbenches to the sign-off configuration. Their runs are long (15 s or more a whole-modulator clock), and the sign-off does not repeat them.
+The design-time targets use `benches/design.toml`, which adds the crossed corners and the design-time testbenches to the sign-off configuration. Their runs are long (about 25 s a whole-modulator clock with the machine shared), and the sign-off does not repeat them.
 
 ## Ports
 
@@ -90,7 +92,7 @@ The loop coefficients come from `scripts/loop_synthesis.py`. It synthesises a se
 | dac_unit | xschem | one DAC element: two Ru steered between the first virtual grounds |
 | loop_filter, quantizer, flash, dac, modulator | spice | the levels above the leaves |
 
-The StrongARMs regenerate in a few nanoseconds (a 10 uV decision takes 5 ns at tt and 23 ns at ss_cold) and carry no load that serves the simulator. Their tails are clocked after their reset switches open, and their outputs drive a NAND SR latch through inverters. The quantizer's delayed clocks put the ELD step, CK1, V1EN and CK2 at 43, 128, 213 and 472 ns after the CLK rise at tt, so the last decision is done 0.48 us after the rise at tt and 0.66 us at ss_cold (timing testbench, schematic).
+The StrongARMs regenerate in a few nanoseconds (a 10 uV decision takes 5 ns at tt and 23 ns at ss_cold with the schematic comp_pre, 17 and 42 ns with the drawn one) and carry no load that serves the simulator. Their tails are clocked after their reset switches open, and their outputs drive a NAND SR latch through inverters. The quantizer's delayed clocks put the ELD step, CK1, V1EN and CK2 at 43, 128, 213 and 472 ns after the CLK rise at tt, so the last decision is done 0.48 us after the rise at tt and 0.66 us at ss_cold (timing testbench, schematic).
 
 `layout/core.tcl` draws residue_array and comp_pre in Magic from the cells' netlists, so the layout follows the schematics. The array's 108 units sit in two mirrored 6 by 9 blocks, with C_V1, the HI and LO groups of the ELD units and the remainder centred on each block, and 46 dummies around the edge. comp_pre is drawn as two mirror-image halves about one axis, with its clock devices on the axis and shielded rows for the nets that cross it.
 
@@ -100,14 +102,14 @@ Design failures met on the way, with their causes and fixes, are in `doc/design_
 
 ## Simulation cost
 
-The whole modulator has 723 MOSFETs. Its runs are limited by the comparator decisions and the quantizer's logic edges, which the production solver settings step at 0.25 to 1 ns with the step guard, about 1230 time points a clock (see `doc/solver_settings.md`). In the fresh-clone `signoff run` on commit 433ff26, with nine to twelve runs sharing the eight cores, each dc run had used 51 minutes of processor time in 70 minutes and had not ended; on the same machine fourteen clocks alone with six other runs took 867 s (62 s a clock), against 370 to 430 s for the same clocks without the guard on the machine of commit a197493, where a whole dc run took about 47 minutes. This misses the target of 3 s a clock and 20 minutes for the longest run, and each attempt is in `doc/attempts/speed.md`. A sine run of 259 clocks would take well over an hour, so the sine testbench is stopped at 30 minutes in CI and the function rows stand in `signoff/pending`.
+The whole modulator has 723 MOSFETs and 4471 circuit equations. With the production solver settings a clock takes about 800 time points (82 752 for the 103 clocks of the dc run at tt and +0.7 of half FS), most of them in the comparator decisions and the quantizer's logic edges (see `doc/solver_settings.md`). In the fresh-clone `signoff run` on commit 7653264, with up to twelve sign-off runs and four to six design-time simulations sharing the eight cores, each dc run took 53 to 69 minutes and the whole `.ci/run` 83 minutes. Fourteen clocks at tt took 342 s with eight other simulations on the machine (24 s a clock). This misses the target of 3 s a clock and 20 minutes for the longest run, and each attempt is in `doc/attempts/speed.md`. A sine run of 259 clocks would take over an hour and a half, so the sine testbench runs outside the sign-off (`make typ`) and the function rows stand in `signoff/pending`.
 
 ## Testbenches
 
 | bench | what it runs | figures |
 |---|---|---|
 | dc | whole modulator from reset, DC input, 100 clocks | code_error_pct, analog_uw, mean_v1, mean_v2, mean_c, code_flips |
-| sine | whole modulator from reset, 1 kHz at -3 dBFS, 256 clocks | track_error_pct, code_flips |
+| sine (design) | whole modulator from reset, 1 kHz at -3 dBFS, 256 clocks | track_error_pct, code_flips |
 | stf2 | quantizer, array and flash, y driven by OTA2 with R2, C2 and Rz, residue steps against the ladder | gain_error_pct |
 | noise | .noise of the loop filter, DACs quiescent | input_uvrms, ota1_input_uvrms, ru_noise_ratio |
 | stability | loop gain of both integrators and both common-mode loops (Tian probes in the CMFB sense paths), VCM from the ladder, at balance and +-0.25 V a side | pm_ota1_deg, pm_ota2_deg, pm_cm1_deg, pm_cm2_deg, ota1_offset_mv, ota1_a0_db |

@@ -1,6 +1,6 @@
 # Solver settings of the whole-modulator testbenches
 
-The whole-modulator testbenches (dc, sine, overload and solver) and the quantizer testbenches (timing, decision and stf2) run with trapezoidal integration, a 40 ns maximum step and the step guard of `benches/step_guard.inc`. The comparators carry no device that serves the solver.
+The whole-modulator testbenches (dc, sine, overload and solver) and the quantizer testbenches (timing, decision and stf2) run with trapezoidal integration, a 40 ns maximum step, the step guard of `benches/step_guard.inc` and the KLU matrix solver. The comparators carry no device that serves the solver. The noise testbench keeps Sparse 1.3, because KLU breaks `.noise`.
 
 ## The step guard
 
@@ -12,7 +12,9 @@ The sequence window is what allows the 40 ns bound. Without it a step of 20 or 4
 
 The guard replaced breakpoint windows at fixed delays after the CLK rise, which followed the comparator clocks of the three sign-off corners only. Those windows left the V1EN edge (212 ns after the rise at tt) to a 10 ns step, and in the dc run at tt and 0.0 of half FS the ringing after that edge set three flash code latches inside their DAC window (see the design notes, "Flash code latches changed state while holding"). At crossed corners the clocks fell outside the windows.
 
-Any XSPICE device makes ngspice lower the truncation-error factor trtol from 7 to 1 for the whole circuit (it prints "Reducing trtol to 1 for xspice 'A' devices"). The production settings keep trtol at 1. Restoring 7 (`set xtrtol=7`) saves about a fifth of the time points, but it moved a code away from the 1 ns run within nine windows, where every setting with trtol at 1 agreed with it (see the fourteen-clock table below).
+Any XSPICE device makes ngspice lower the truncation-error factor trtol from 7 to 1 for the whole circuit (it prints "Reducing trtol to 1 for xspice 'A' devices"). The production settings keep trtol at 1. Restoring 7 (`set xtrtol=7`) saves about a fifth of the time points. With the production guard it gave the codes of the 1 ns run, but with sequence breakpoints every 25 ns it moved one code of nine, where every setting with trtol at 1 agreed with the 1 ns run (see the fourteen-clock table below).
+
+KLU replaced Sparse 1.3 as the matrix solver after the guard was in place. It takes the same time points and gave the same codes in nine windows, in two thirds of the run time. KLU had been tried once before, with the fixed breakpoint windows, and then gave codes that differed from the 1 ns run with bits changed inside their windows. That run shared the fault of the fixed windows, whose results depended on where the steps happened to fall.
 
 Three known-answer decks in `tests/cases/` hold the guard: a window opened by DBCK1 and shut by the decisions (steps of at most 5 ns in the coarse part, 0.5 ns in the fine part, and the bound after it), one whose comparator never decides (the window stays open), and the sequence window (steps of at most 11 ns from the CLK rise to the flash decisions, 40 ns after them).
 
@@ -51,8 +53,12 @@ Fourteen clocks of the dc testbench at tt and 0.7 of half FS chose the present s
 | 40 ns bound, sequence window (a breakpoint every 25 ns), fine steps every 0.25 ns | 14 487 | the same | 684 s |
 | 40 ns bound, sequence window (every 25 ns), fine steps every 0.5 ns | 10 850 | the same | 581 s |
 | as the last, with trtol restored to 7 | 8560 | +1 +5 +7 +11 +11 +13 +13 +13 +13 | 354 s |
+| production: 40 ns bound, sequence window (a breakpoint every 20 ns), fine steps every 0.5 ns, Sparse 1.3 | 11 286 | +1 +5 +7 +11 +11 +13 +13 +15 +13 | 528 s |
+| production with KLU | 11 113 | the same | 342 s |
+| production with trtol restored to 7 | 8661 | the same | 405 s |
+| production with KLU and trtol restored to 7 | 8648 | the same | 244 s |
 
-The production guard sets the sequence breakpoints every 20 ns rather than 25 ns, which keeps its steps below 10.5 ns, as the former bound did, instead of 13 ns. Every setting with trtol at 1 gives the codes of the 1 ns run in all nine windows, which the earlier 30-window production run at this corner and input also began with.
+The last four runs shared the machine with each other and five more simulations. The sequence breakpoints every 20 ns keep the steps below 10.5 ns, as the former bound did, instead of 13 ns at every 25 ns. Every setting with trtol at 1 gives the codes of the 1 ns run in all nine windows, which the earlier 30-window production run at this corner and input also began with. At ff_hot and 0.7 of half FS the production settings with Sparse 1.3 gave +3 +7 +9 +11 +13 +15 +13 +11 +11 (10 182 time points, 538 s), the same nine codes as the same guard at a 1 ns bound (61 796 time points, 2945 s) and as the first nine windows of the former 30-window run at that corner.
 
 Fourteen clocks of the dc testbench at tt and 0.0 of half FS, the case whose earlier run was void (`signoff sim` of an experimental configuration, schematic with the extracted array and comp_pre):
 
@@ -60,24 +66,23 @@ Fourteen clocks of the dc testbench at tt and 0.0 of half FS, the case whose ear
 |---|---|---|---|
 | trapezoidal, 10 ns bound, fixed windows (earlier production), first run | not kept | not kept | 3 (T0 to T2 in window 9) |
 | the same, rerun on a later build of the same sources | 18 268 | the same as the guard | 0 |
-| trapezoidal, 10 ns bound, step guard (production) | 17 192 | +1 +1 -1 +1 -1 -1 +1 +1 -1 | 0 |
-| trapezoidal, 1 ns bound, step guard | 65 486 | the same | 0 |
-| damped trapezoidal (`option xmu=0.4`), 10 ns bound, step guard | 17 551 | the same | 0 |
+| trapezoidal, 10 ns bound, former step guard | 17 192 | +1 +1 -1 +1 -1 -1 +1 +1 -1 | 0 |
+| trapezoidal, 1 ns bound, former step guard | 65 486 | the same | 0 |
+| damped trapezoidal (`option xmu=0.4`), 10 ns bound, former step guard | 17 551 | the same | 0 |
 
-The fixed windows flipped the latches in one run and not in its rerun: whether the ringing after an edge sets a latch depends on where the steps happen to fall, which moves with the smallest change of the netlist's extraction or ordering. A setting that holds only by chance is not a setting, so the edges are now stepped finely. The same fourteen clocks with the fixed windows at a 1 ns bound, with gear integration or with `option xmu=0.4` had already shown no change inside a window. Damping is not needed once the guard steps the edges finely, so the production settings keep plain trapezoidal integration. Run side by side, the fourteen clocks took 867 s with the guard and 815 s with the fixed windows (18 327 and 18 459 time points, 53 401 and 51 664 iterations), so the guard costs about 6% of the run time.
+The former step guard had fine steps every 0.25 ns and no sequence window. The fixed windows flipped the latches in one run and not in its rerun: whether the ringing after an edge sets a latch depends on where the steps happen to fall, which moves with the smallest change of the netlist's extraction or ordering. A setting that holds only by chance is not a setting, so the edges are now stepped finely. The same fourteen clocks with the fixed windows at a 1 ns bound, with gear integration or with `option xmu=0.4` had already shown no change inside a window. Damping is not needed once the guard steps the edges finely, so the production settings keep plain trapezoidal integration. Run side by side, the fourteen clocks took 867 s with the guard and 815 s with the fixed windows (18 327 and 18 459 time points, 53 401 and 51 664 iterations), so the guard costs about 6% of the run time.
 
-The decision testbench (one comp_pre and one comp_sa at +-10 uV, +-100 uV and +-1 mV, production settings against a 50 ps bound) decides the same way at both settings:
+The decision testbench (one comp_pre and one comp_sa at +-10 uV, +-100 uV and +-1 mV, production settings against a 50 ps bound) decides the same way at both settings. Its runs are `signoff sim benches/design.toml decision --corner tt,ss_cold,ff_hot`, with the extracted comp_pre and the schematic comp_sa. At tt the 50 ps half ran with Sparse 1.3, because with KLU it stopped at the first comparator clock with too small a step; at ss_cold and ff_hot both halves ran with KLU, before the testbench was changed.
 
-| corner | netlist of comp_pre | time points, production | time points, 50 ps | decisions that differ between the settings | decisions against the input sign | slowest decision, production / 50 ps |
-|---|---|---|---|---|---|---|
-| tt | schematic | 6361 | 282 233 | 0 | all right | 4.9 / 5.0 ns |
-| ss_cold | schematic | 11 346 | 306 745 | 0 | all right | 23.2 / 23.2 ns |
-| ff_hot | schematic | 5623 | 302 508 | 0 | all right | 3.0 / 3.0 ns |
-| tt | extracted | 7661 | 283 769 | 0 | comp_pre +1 at -10 uV and -100 uV | 17.4 / 17.4 ns |
+| corner | time points, production | time points, 50 ps | decisions that differ between the settings | decisions against the input sign | slowest decision, production / 50 ps |
+|---|---|---|---|---|---|
+| tt | 5216 | 302 743 | 0 | comp_pre +1 at -10 uV, -100 uV and -1 mV | 17.5 / 17.4 ns |
+| ss_cold | 8841 | 305 337 | 0 | comp_pre +1 at -10 uV and -100 uV | 41.9 / 41.9 ns |
+| ff_hot | 4605 | 302 165 | 0 | comp_pre +1 at -10 uV, -100 uV and -1 mV | 10.7 / 10.7 ns |
 
-The runs are `signoff sim benches/design.toml decision --corner tt,ss_cold,ff_hot --schematic` and the same at tt without `--schematic`. The extracted comp_pre has an input offset between 0.1 and 1 mV, which both settings show alike (see the design notes, "Drawn comp_pre decided high at -100 uV").
+comp_sa decides every sign right at every corner. The drawn comp_pre has an input offset above 1 mV, which both settings show alike (see the design notes, "Drawn comp_pre decided high at -1 mV"). With the former guard and the schematic comp_pre, the same testbench gave no decision against the input sign and slowest decisions of 4.9, 23.2 and 3.0 ns.
 
-The timing testbench with the guard finds every decision at the three sign-off corners and at the eight crossed corners (see the crossed-corner table). At tt, ss_cold and ff_hot it gives the same margins as with the fixed windows within 0.5 ns (1.2821, 1.1057 and 1.3853 us against 1.2821, 1.1053 and 1.3856 us).
+The timing testbench with the former guard found every decision at the three sign-off corners and at the eight crossed corners (see the crossed-corner table). At tt, ss_cold and ff_hot the production settings give the same margins within 0.5 ns as the former guard and the fixed windows (1.2821, 1.1056 and 1.3852 us, against 1.2821, 1.1057 and 1.3853 us with the former guard and 1.2821, 1.1053 and 1.3856 us with the fixed windows), in the fresh-clone `signoff run` on commit 7653264.
 
 ## Settings that were tried and dropped
 
@@ -90,5 +95,5 @@ The timing testbench with the guard finds every decision at the three sign-off c
 | trtol restored to 7 with the production guard | one code of nine differs from the 1 ns run at tt and 0.7 | less accurate than every setting with trtol at 1 |
 | 50 ns maximum step with the fixed windows | codes unrelated to the input (negative codes for +0.7 of half FS) at tt and ff_hot | the 10 ns bound is needed outside the windows |
 | gear, 10 ns maximum step, no windows | V1 missed its decisions at tt; the codes settled near +6.5 against +10.5 | decisions froze without the windows |
-| KLU matrix solver with the fixed windows | 29 of 30 codes differ from the 1 ns run at tt and 6 bits changed inside their windows | wrong codes |
+| KLU matrix solver with the fixed windows | 29 of 30 codes differ from the 1 ns run at tt and 6 bits changed inside their windows | dropped with the fixed windows; KLU with the guard is the production setting |
 | a gated 2.4 GHz sine on 1 pF in place of the oscillator, to hold the step by truncation error | no shorter steps inside the window | at 10 ns steps the sine aliases, and the truncation estimate never sees it |

@@ -13,10 +13,12 @@ The target is 3 s per clock at tt, with the longest run under 20 minutes and the
 | 7 | as 5 with fine steps every 0.5 ns for the comparator clocks and a 40 ns bound, no sequence window | about 730 (trtol 1), about 470 (trtol 7) | 534 s for 14 clocks with trtol at 1, 303 s with trtol at 7 (seven other runs) | with trtol at 1 the same as the 1 ns run in nine windows at tt and 0.7; with trtol at 7 unrelated to the input, because steps of 25 ns passed over the inverter falls that open the windows |
 | 8 | as 7 with the sequence window (production) | about 775 | 581 s for 14 clocks (seven other runs), against 732 s for attempt 5 in the same load | the same as the 1 ns run in nine windows at tt and 0.7 |
 | 9 | as 8 with trtol restored to 7 | about 610 | 354 s for 14 clocks (five other runs) | one of nine codes differs from the 1 ns run at tt and 0.7 |
+| 10 | as 8 with the sequence breakpoints every 20 ns and the KLU matrix solver (production) | about 795 | 342 s for 14 clocks, against 528 s with Sparse 1.3 in the same load (eight other runs) | the same as the 1 ns run in nine windows at tt and 0.7 |
+| 11 | as 10 with trtol restored to 7 | about 620 | 244 s for 14 clocks in the same load | the same as attempt 10 |
 
 Alone on the same machine, the fourteen clocks of attempt 5 at tt and 0.0 took 643 s (46 s a clock, 18 327 time points and 53 401 iterations). ngspice's own account of a six-clock run puts 56% of the time into loading the devices (4471 circuit equations), 24% into factoring the matrix and 9% into solving it.
 
-The fourteen-clock runs of attempts 5 and 6 were made on a machine that ran the same testbench at the settings of attempt 1 about half as fast as the machine of attempts 1 to 4 (815 s with six other runs, against 370 to 430 s with seven), so their times a clock compare only with each other. Attempt 8 is the production setting. Attempt 5 was, until the sequence window let the bound rise to 40 ns, and attempt 1 was, until three flash latches changed state in the dc run at tt and 0.0 (see "Solver settings of the whole-modulator testbenches"). Any XSPICE device makes ngspice lower trtol from 7 to 1 for the whole circuit, so the guard also tightens truncation-error control; attempt 6 restores it and saves about 10% of the run time, but the comparisons with the fine step were made with trtol at 1, so the production setting keeps it. In attempt 1, about 900 of the time points a clock fall inside the two windows, because ngspice cuts the step to a tenth of the corner spacing after every breakpoint and then doubles it.
+The fourteen-clock runs of attempts 5 and 6 were made on a machine that ran the same testbench at the settings of attempt 1 about half as fast as the machine of attempts 1 to 4 (815 s with six other runs, against 370 to 430 s with seven), so their times a clock compare only with each other. Attempt 10 is the production setting. Attempt 11 would save another quarter of the run time, but trtol at 7 moved one code of nine in attempt 9, so it is not adopted. Attempt 5 was, until the sequence window let the bound rise to 40 ns, and attempt 1 was, until three flash latches changed state in the dc run at tt and 0.0 (see "Solver settings of the whole-modulator testbenches"). Any XSPICE device makes ngspice lower trtol from 7 to 1 for the whole circuit, so the guard also tightens truncation-error control; attempt 6 restores it and saves about 10% of the run time, but the comparisons with the fine step were made with trtol at 1, so the production setting keeps it. In attempt 1, about 900 of the time points a clock fall inside the two windows, because ngspice cuts the step to a tenth of the corner spacing after every breakpoint and then doubles it.
 
 The earlier design, whose StrongARMs were slowed with 76 fF latch loads, ran at 6.3 s a clock with the 10 ns bound and no windows, but 18 of its latched bits changed inside their DAC windows in 30 clocks, so its runs are void.
 
