@@ -2,7 +2,7 @@
 .include $ROOT/benches/modulator_drive.inc
 .param over=1.2 after=0.5 step_time={53*ts}
 
-* 1.2 of half FS for 50 clocks after the release, then 0.5, 100 Ohm a side
+* 1.2 of half FS for 50 clocks after the release, then 0.5 for 80 clocks, 100 Ohm a side
 vinp inpsrc 0 pwl(0 {0.45+0.45*over} {step_time} {0.45+0.45*over} {step_time+100n} {0.45+0.45*after})
 vinn innsrc 0 pwl(0 {0.45-0.45*over} {step_time} {0.45-0.45*over} {step_time+100n} {0.45-0.45*after})
 rinp inpsrc inp 100
@@ -12,7 +12,7 @@ rinn innsrc inn 100
 set num_threads=1
 option klu
 save v(clk) v(rst_n) v(inp) v(inn) v(hi) v(lo) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) i(vdd) i(vref)
-tran 5n 402.5u 0 40n
+tran 5n 519.6u 0 40n
 let clk = v(clk)
 let rst_n = v(rst_n)
 let vin = v(inp) - v(inn)

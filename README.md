@@ -36,6 +36,8 @@ The figures below come from the `signoff run` of a fresh-clone `.ci/run` on comm
 
 The sign-off notes that the operating point of the dc run at ss_cold and 0.0 of half FS converged only through ngspice's transient fallback. RST_N holds the integrators shorted and c at -1 for the first three clocks, so that run also starts from a known state, and its code error is 0.00% FS.
 
+The DC code holds beyond the three inputs of the specification. At tt, -0.9 of half FS reads 0.00% FS and +0.9 reads 0.10% FS (24.55 uW), with no latched bit changed inside its window (`signoff sim benches/design.toml dc --corner tt --samples 0 --at dc_input=-0.9,0.9` on commit 7653264, extracted array and comp_pre).
+
 OTA1's own input noise is 6.98 uVrms at worst (its own flicker and thermal limits are 25 and 2 uVrms), and the poly resistors' .noise output is within 0.003% of 4kTR. Noise is a `.noise` estimate of the loop filter with the DACs quiescent, because ngspice has no periodic noise analysis and its devices are silent in transient. Every row of the specification that is not met yet is listed, with its reason, in `signoff/pending`.
 
 The drawn core has its own configuration, `signoff/core.toml`, which checks DRC, LVS and extraction of residue_array and comp_pre and runs the core testbench on the extracted netlists. Its row core_stf2 reads 0.61% at worst of ten samples at tt in that run, and its planted fault (an open array unit) fails LVS as it must. The same testbench over tt, ss_cold and ff_hot with ten samples each (`signoff sim signoff/core.toml core --samples 10`) reads 0.68% at worst, at ff_hot. The extracted wiring adds about 58 fF to each top plate.

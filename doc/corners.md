@@ -28,10 +28,10 @@ All figures are from the schematic, except stf2 and timing, which simulate the r
 
 The start-up current stays within its window at every crossed corner (0.85 to 1.27 uA), and the start-up device draws at most 6 pA once the bias has settled.
 
-The timing testbench, with the step guard of the production solver settings, finds every decision at the eight corners. The last decision ends 0.39 us (ff_hot_low) to 0.66 us (ss_hot_low) after the CLK rise, and CK2 comes 382 to 650 ns after it. With the earlier breakpoint windows at fixed delays the same testbench had printed no margin at ff_hot_rc_high and fs_hot and 0.37 us at fs_cold, because the clocks there fell outside the windows and the decisions froze; that was the solver, as the runs with the guard show (1.125, 1.217 and 1.255 us).
+The timing testbench, with the production solver settings, finds every decision at the eight corners. The last decision ends 0.39 us (ff_hot_low) to 0.66 us (ss_hot_low) after the CLK rise, and CK2 comes 382 to 650 ns after it. With the earlier breakpoint windows at fixed delays the same testbench had printed no margin at ff_hot_rc_high and fs_hot and 0.37 us at fs_cold, because the clocks there fell outside the windows and the decisions froze; that was the solver, as the runs with the guard show (1.125, 1.217 and 1.255 us).
 
 The decision and dc testbenches were not run at the crossed corners: with the machine shared, a decision run (its reference at a 50 ps bound) takes 30 to 60 minutes and a dc run 40 to 60 minutes at each corner.
 
 ## Runs
 
-The stability, startup and noise figures come from one `signoff sim` run of `benches/design.toml` over the eight corners (5 minutes on three cores), before the comparators were last changed; none of these testbenches contains a comparator. The timing and stf2 figures come from `signoff sim benches/design.toml timing --samples 0` and `signoff sim benches/design.toml stf2 --samples 2` over the eight corners, with the step guard, the final comparator and quantizer timing schematics and the drawn array and comp_pre.
+The stability, startup and noise figures come from one `signoff sim` run of `benches/design.toml` over the eight corners (5 minutes on three cores), before the comparators were last changed; none of these testbenches contains a comparator. The timing and stf2 figures come from `signoff sim benches/design.toml timing --samples 0` and `signoff sim benches/design.toml stf2 --samples 2` over the eight corners on commit 7c04ee5, with the production solver settings (40 ns bound, KLU and the step guard with its sequence window), the final comparator and quantizer timing schematics and the drawn array and comp_pre. The margins of all eight corners and the worst stf2 figure are those of the former guard (10 ns bound, Sparse 1.3, no sequence window) to the digits shown.
