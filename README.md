@@ -30,7 +30,7 @@ The figures below come from the `signoff run` of a fresh-clone `.ci/run` on comm
 | stability_cm2 | 45 deg | 81.8 deg | ff_hot | met |
 | startup, within 5% after the ramp and after a dip | 50 us | 0.64 us | ss_cold, 1 us ramp | met |
 | decision_margin (project row), last decision to a 45% duty CLK fall | 0.5 us | 1.106 us | ss_cold | met |
-| function_typ, function_corners | 1% FS | not measured in the sign-off, whose time the 259-clock sine run does not fit | | open |
+| function_typ, function_corners | 1% FS | not measured in the sign-off, whose time the 259-clock sine run does not fit; 0.15% FS at tt in a design run outside it (`make typ`), not run at ss_cold and ff_hot | tt | open |
 | sndr, sndr_stretch, model_agreement | 68 dB, 74 dB, 0.5% FS | not measured | | the model is not built yet |
 | logic and flow rows | | not measured | | the decimator is not built yet |
 
@@ -104,7 +104,7 @@ Design failures met on the way, with their causes and fixes, are in `doc/design_
 
 ## Simulation cost
 
-The whole modulator has 723 MOSFETs and 4471 circuit equations. With the production solver settings a clock takes about 800 time points (82 752 for the 103 clocks of the dc run at tt and +0.7 of half FS), most of them in the comparator decisions and the quantizer's logic edges (see `doc/solver_settings.md`). In the fresh-clone `signoff run` on commit 7653264, with up to twelve sign-off runs and four to six design-time simulations sharing the eight cores, each dc run took 53 to 69 minutes and the whole `.ci/run` 83 minutes. Fourteen clocks at tt took 342 s with eight other simulations on the machine (24 s a clock). This misses the target of 3 s a clock and 20 minutes for the longest run, and each attempt is in `doc/attempts/speed.md`. A sine run of 259 clocks would take over an hour and a half, so the sine testbench runs outside the sign-off (`make typ`) and the function rows stand in `signoff/pending`.
+The whole modulator has 723 MOSFETs and 4471 circuit equations. With the production solver settings a clock takes about 800 time points (82 752 for the 103 clocks of the dc run at tt and +0.7 of half FS), most of them in the comparator decisions and the quantizer's logic edges (see `doc/solver_settings.md`). In the fresh-clone `signoff run` on commit 7653264, with up to twelve sign-off runs and four to six design-time simulations sharing the eight cores, each dc run took 53 to 69 minutes and the whole `.ci/run` 83 minutes. Fourteen clocks at tt took 342 s with eight other simulations on the machine (24 s a clock). This misses the target of 3 s a clock and 20 minutes for the longest run, and each attempt is in `doc/attempts/speed.md`. The sine run of 259 clocks at tt took 116 minutes with the machine shared (207 922 time points), so the sine testbench runs outside the sign-off (`make typ`) and the function rows stand in `signoff/pending`.
 
 ## Testbenches
 
