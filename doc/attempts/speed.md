@@ -22,4 +22,4 @@ The fourteen-clock runs of attempts 5 and 6 were made on a machine that ran the 
 
 The earlier design, whose StrongARMs were slowed with 76 fF latch loads, ran at 6.3 s a clock with the 10 ns bound and no windows, but 18 of its latched bits changed inside their DAC windows in 30 clocks, so its runs are void.
 
-The target is missed. A sine run of 259 clocks needs 65 to 115 minutes, so it is stopped at 30 minutes in CI and the function rows are listed in `signoff/pending`.
+The target is missed. With attempt 10, the fresh-clone `signoff run` on commit 7653264 took 83 minutes in all, with four to six design-time simulations sharing the machine, and its longest runs (dc at ss_cold) 68 to 69 minutes. The sine run of 259 clocks at tt took 116 minutes in the same load, so the sine testbench runs outside the sign-off and the function rows are listed in `signoff/pending`.
