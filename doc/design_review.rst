@@ -85,8 +85,8 @@ The landed circuits were read device by device, and short block testbenches and 
    * - R12
      - With trapezoidal integration and a 10 ns step bound, latched code bits changed state in the middle of a clock period in 4 to 24 of 99 clocks of every dc run. The dc measurement read the codes before the rise and never saw it, but the DAC did.
      - blocking
-     - The dc, sine and overload measurements void a run in which any latched bit crosses its logic threshold later than 20 ns after the CLK fall that opens its DAC window, and print the count as ``code_flips``. The solver settings (trapezoidal, 40 ns bound, KLU, and a step guard that follows the quantizer's own phases, with breakpoints through the phase sequence and over each comparator decision and phase edge) were chosen by comparing dc runs with the same clocks at a 1 ns bound: 30 clocks at tt and ff_hot with the earlier fixed windows, and 14 clocks at tt with the guard. Fixed breakpoint windows, the earlier setting, left the V1EN edge to a 10 ns step, and the ringing after it set three flash latches in the dc run at tt and 0.0; the guard removed it.
-     - known-answer tests of the window check (a flip in either direction, early and late in a window, inside and outside the 20 ns guard); the ``solver`` testbench; ``dc_code`` and function rows
+     - The dc, sine and overload measurements void a run in which any latched bit crosses its logic threshold later than 20 ns after the CLK fall that opens its DAC window, and print the count as ``code_flips``. The solver settings (trapezoidal, 40 ns bound, KLU, and a step guard that follows the quantizer's own phases, with breakpoints through the phase sequence and over each comparator decision and phase edge) were chosen by comparing dc runs with the same clocks at a 1 ns bound: 30 clocks at tt and ff_hot (no code differs at tt; at ff_hot ten codes exchange +9 and +11 between nearby windows, and the running sum stays within 2 cu). Fixed breakpoint windows, the earlier setting, left the V1EN edge to a 10 ns step, and the ringing after it set three flash latches in the dc run at tt and 0.0; the guard removed it.
+     - known-answer tests of the window check (a flip in either direction, early and late in a window, inside and outside the 20 ns guard); the ``solver`` testbench (run at tt and ff_hot); ``dc_code`` and function rows
    * - R13
      - The StrongARMs were slowed for the solver (tail W 0.42 L 8, 76 fF on each latch output). At ss_cold decisions took 240 to 726 ns, and the 18 loads cost about 0.7 uW.
      - serious

@@ -22,7 +22,16 @@ Three known-answer decks in `tests/cases/` hold the guard: a window opened by DB
 
 The `solver` testbench runs 30 DAC windows of the dc testbench twice, first at the production settings and then with the same guard at a 1 ns maximum step, and compares the codes window by window (`make solver`). Each run also counts the latched bits that change inside their DAC window.
 
-The 30-window comparison has not been completed with the step guard. Its runs at tt and ff_hot (0.7 of half FS) and at tt (0.0) finished their production halves but were stopped in their 1 ns halves, because with other simulations sharing the machine a 1 ns half takes two to four hours. Those production halves ran the former guard (10 ns bound, fine steps every 0.25 ns, no sequence window) and carry no bit that changed inside its window:
+With the production settings the comparison was run at tt and ff_hot and 0.7 of half FS (`signoff sim benches/design.toml solver --corner tt,ff_hot --samples 0 --at dc_input=0.7` on commit 7653264, schematic with the extracted array and comp_pre, both halves with KLU):
+
+| corner | windows | codes that differ | largest running difference | flips, production | flips, 1 ns | time points, production / 1 ns | run time, production / 1 ns |
+|---|---|---|---|---|---|---|---|
+| tt | 30 | 0 | 0 cu | 0 | 0 | 27 292 / 152 596 | 716 s / 3219 s |
+| ff_hot | 30 | 10 | 2 cu | 0 | 0 | 24 674 / 150 546 | 689 s / 3197 s |
+
+At tt the 30 codes (+1 +5 +7 +11 +11 +13 +13 +15 +13 +11 +11 +11 +9 +11 +11 +9 +11 +11 +9 +11 +11 +11 +9 +11 +11 +11 +9 +11 +11 +11) are those of the 1 ns run and of the former guard's production run below. At ff_hot the first eleven agree, and every later difference exchanges +9 and +11 between nearby windows, so the running sum of the codes never departs from the fine run by more than 2 cu. The runs shared the machine with five to ten other simulations.
+
+The former guard's production halves of the same comparison, run before the sequence window and KLU, carry no bit that changed inside its window (their 1 ns halves were stopped before their end):
 
 | corner, input | codes of the 30 windows at the former guard settings | time points | bits changed inside a window |
 |---|---|---|---|
@@ -30,9 +39,7 @@ The 30-window comparison has not been completed with the step guard. Its runs at
 | ff_hot, 0.7 | +3 +7 +9 +11 +13 +15 +13 +11 +11 +11 +9 +9 +11 +11 +11 +11 +11 +9 +11 +9 +11 +11 +11 +11 +9 +11 +11 +11 +9 +11 | 37 616 | 0 |
 | tt, 0.0 | +1 +1 -1 +1 -1 -1 then +1 +1 -1 -1 repeated | 41 842 | 0 |
 
-Until the 1 ns halves are run, the fourteen-clock comparisons of the next section stand for the fine-step check of the guard, and `solver` stays a design-time target (`make solver`).
-
-The earlier comparison, with the fixed breakpoint windows, is kept below because it chose the 10 ns bound and trapezoidal integration that the guard keeps:
+The earlier comparison, with the fixed breakpoint windows and a 10 ns bound, is kept below because it chose trapezoidal integration, which the present settings keep:
 
 | corner | windows | codes that differ | largest running difference | flips, production | flips, 1 ns | run time, production | run time, 1 ns |
 |---|---|---|---|---|---|---|---|
