@@ -15,7 +15,7 @@ nap-sturdy is a microwatt delta-sigma ADC core for rail and current-sense teleme
 
 ## Results
 
-The figures below come from the `signoff run` of a fresh-clone `.ci/run` on commit 7653264, whose circuits and solver settings are those of this release (the later commits change documents and the reference half of the decision testbench only). Each gives the worst case over the corners, inputs and mismatch samples of its row. The residue array and comp_pre are simulated from their extracted layouts, every other block from its schematic (transistor level, estimated wire loads).
+The figures below come from the `signoff run` of a fresh-clone `.ci/run` on commit 7653264, whose circuits and solver settings are those of this release (the later commits change documents and design-time testbenches, and move the step guard's instance of the timing and stf2 testbenches into one include, after which the timing testbench gave the same margin at tt and stf2 read 0.067% at tt without mismatch). Each gives the worst case over the corners, inputs and mismatch samples of its row. The residue array and comp_pre are simulated from their extracted layouts, every other block from its schematic (transistor level, estimated wire loads).
 
 | row | limit | result | where | state |
 |---|---|---|---|---|
