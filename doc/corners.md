@@ -30,7 +30,17 @@ The start-up current stays within its window at every crossed corner (0.85 to 1.
 
 The timing testbench, with the production solver settings, finds every decision at the eight corners. The last decision ends 0.39 us (ff_hot_low) to 0.66 us (ss_hot_low) after the CLK rise, and CK2 comes 382 to 650 ns after it. With the earlier breakpoint windows at fixed delays the same testbench had printed no margin at ff_hot_rc_high and fs_hot and 0.37 us at fs_cold, because the clocks there fell outside the windows and the decisions froze; that was the solver, as the runs with the guard show (1.125, 1.217 and 1.255 us).
 
-The decision and dc testbenches were not run at the crossed corners: with the machine shared, a decision run (its reference at a 50 ps bound) takes 30 to 60 minutes and a dc run 40 to 60 minutes at each corner.
+The decision testbench ran at five of the crossed corners (`signoff sim benches/design.toml decision --samples 0` on commit 7c04ee5, extracted comp_pre, schematic comp_sa). comp_pre decides +1 at every negative input, as at the sign-off corners (its offset is above 1 mV, see the design notes), and comp_sa decides every sign right in the 50 ps reference.
+
+| corner | decisions that differ between the settings | slowest decision, production / 50 ps |
+|---|---|---|
+| ss_hot_low | 0 | 24.8 / 24.7 ns |
+| ff_hot_low | 0 | 18.9 / 18.8 ns |
+| fs_cold | 0 | 20.8 / 21.5 ns |
+| fs_hot | 1 (comp_sa at -10 uV) | 14.0 / 14.0 ns |
+| ff_hot_rc_high | 0 | 10.6 / 10.6 ns |
+
+At fs_hot the production settings decide comp_sa +1 at -10 uV, where the 50 ps reference decides -1. The production step with Sparse 1.3 in place of KLU also decides -1, so the matrix solver's rounding moves that decision, not the step. A 10 uV input lies far below Newton's convergence tolerance on the comparator's input nodes (reltol 1e-3 of 0.45 V), so both solutions are within tolerance, and in the loop such a decision is worth 0.0005 cu. The case is listed in `signoff/pending`. The dc testbench was not run at the crossed corners, because a dc run takes 40 to 70 minutes at each corner.
 
 ## Runs
 

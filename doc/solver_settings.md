@@ -14,7 +14,7 @@ The guard replaced breakpoint windows at fixed delays after the CLK rise, which 
 
 Any XSPICE device makes ngspice lower the truncation-error factor trtol from 7 to 1 for the whole circuit (it prints "Reducing trtol to 1 for xspice 'A' devices"). The production settings keep trtol at 1. Restoring 7 (`set xtrtol=7`) saves about a fifth of the time points. With the production guard it gave the codes of the 1 ns run, but with sequence breakpoints every 25 ns it moved one code of nine, where every setting with trtol at 1 agreed with the 1 ns run (see the fourteen-clock table below).
 
-KLU replaced Sparse 1.3 as the matrix solver after the guard was in place. It takes the same time points and gave the same codes in nine windows, in two thirds of the run time. KLU had been tried once before, with the fixed breakpoint windows, and then gave codes that differed from the 1 ns run with bits changed inside their windows. That run shared the fault of the fixed windows, whose results depended on where the steps happened to fall.
+KLU replaced Sparse 1.3 as the matrix solver after the guard was in place. It takes the same time points and gave the same codes in nine windows, in two thirds of the run time. At the crossed corner fs_hot one comp_sa decision at -10 uV differs between KLU and Sparse 1.3 at the production step, a case far below Newton's tolerance (see the crossed-corner notes). KLU had been tried once before, with the fixed breakpoint windows, and then gave codes that differed from the 1 ns run with bits changed inside their windows. That run shared the fault of the fixed windows, whose results depended on where the steps happened to fall.
 
 Three known-answer decks in `tests/cases/` hold the guard: a window opened by DBCK1 and shut by the decisions (steps of at most 5 ns in the coarse part, 0.5 ns in the fine part, and the bound after it), one whose comparator never decides (the window stays open), and the sequence window (steps of at most 11 ns from the CLK rise to the flash decisions, 40 ns after them).
 
