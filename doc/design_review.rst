@@ -135,8 +135,8 @@ The landed circuits were read device by device, and short block testbenches and 
    * - R22
      - An input beyond full scale rails both integrators, and the code takes tens of clocks to settle after it returns.
      - minor
-     - The ``overload`` testbench runs 50 clocks at 1.2 of half FS, then 0.5, and prints the clocks until every later 8-clock mean of the code lies within 1 cu of its ideal value.
-     - ``overload`` testbench and its known-answer tests; the run is not recorded yet (listed in ``signoff/pending``)
+     - The ``overload`` testbench runs 50 clocks at 1.2 of half FS, then 80 at 0.5, and prints the clocks until every later 8-clock mean of the code lies within 1 cu of its ideal value.
+     - ``overload`` testbench and its known-answer tests; recovery in 29 clocks at tt, 35 at ss_cold and 23 at ff_hot (README)
    * - R23
      - A whole-modulator clock took 5.2 to 9.5 s against 3 s, the sine run 27 minutes and CI 46 minutes.
      - serious

@@ -38,6 +38,8 @@ The sign-off notes that the operating point of the dc run at ss_cold and 0.0 of 
 
 The DC code holds beyond the three inputs of the specification. At tt, -0.9 of half FS reads 0.00% FS and +0.9 reads 0.10% FS (24.55 uW), with no latched bit changed inside its window (`signoff sim benches/design.toml dc --corner tt --samples 0 --at dc_input=-0.9,0.9` on commit 7653264, extracted array and comp_pre).
 
+After 50 clocks at 1.2 of half FS, the input steps to 0.5 of half FS, and the code settles within 29 clocks at tt, 35 at ss_cold and 23 at ff_hot. Settled means that every later 8-clock mean lies within 1 cu of its ideal value (`make overload`, on commit 7653264 at tt and ff_hot with 49 clocks after the step, and on commit 7c04ee5 at ss_cold with 80). The code holds +15 for some 21 to 25 clocks after the step, then undershoots to +3 before it settles. The integrator waveforms of these runs were not examined.
+
 OTA1's own input noise is 6.98 uVrms at worst (its own flicker and thermal limits are 25 and 2 uVrms), and the poly resistors' .noise output is within 0.003% of 4kTR. Noise is a `.noise` estimate of the loop filter with the DACs quiescent, because ngspice has no periodic noise analysis and its devices are silent in transient. Every row of the specification that is not met yet is listed, with its reason, in `signoff/pending`.
 
 The drawn core has its own configuration, `signoff/core.toml`, which checks DRC, LVS and extraction of residue_array and comp_pre and runs the core testbench on the extracted netlists. Its row core_stf2 reads 0.61% at worst of ten samples at tt in that run, and its planted fault (an open array unit) fails LVS as it must. The same testbench over tt, ss_cold and ff_hot with ten samples each (`signoff sim signoff/core.toml core --samples 10`) reads 0.68% at worst, at ff_hot. The extracted wiring adds about 58 fF to each top plate.
@@ -61,7 +63,7 @@ It installs what the build needs (libopenblas-dev, and numpy, scipy, pytest and 
 | `make solver` | 30 clocks of dc at the production solver settings and at a 1 ns step, code by code |
 | `make corners` | each block's shortest testbench at the eight crossed corners |
 | `make mc` | dc at the three inputs with five fixed seeds at tt, ss_cold and ff_hot |
-| `make overload` | 50 clocks at 1.2 of half FS, then 0.5, and the clocks until the code settles |
+| `make overload` | 50 clocks at 1.2 of half FS, then 80 at 0.5, and the clocks until the code settles |
 
 The design-time targets use `benches/design.toml`, which adds the crossed corners and the design-time testbenches to the sign-off configuration. Their runs are long (about 25 s a whole-modulator clock with the machine shared), and the sign-off does not repeat them.
 
@@ -121,6 +123,6 @@ The whole modulator has 723 MOSFETs and 4471 circuit equations. With the product
 | decision (design) | one comp_pre and one comp_sa at +-10 uV, +-100 uV and +-1 mV, production settings against a 50 ps step | decision_mismatches, decision_slowest_ns |
 | switching (design) | C_V1 drive and neutral switch overlap, idle current of quant_timing and the array at ff_hot | v1_overlap_on_ns, v1_overlap_off_ns |
 | solver (design) | 30 clocks of dc at the production settings and at a 1 ns step | code_differences, running_difference_cu |
-| overload (design) | 50 clocks at 1.2 of half FS, then 0.5 | recovery_clocks |
+| overload (design) | 50 clocks at 1.2 of half FS, then 80 at 0.5 | recovery_clocks |
 
 The track error compares sinc3/32 of the code with sinc3/32 of the input averaged over each DAC pulse window, because c[n] follows the input at the centre of its own DAC pulse. The measurements written in Python are in `scripts/measure.py` and the post scripts in `benches/`, and each measurement written in an ngspice control block is an include that its testbench and its known-answer decks in `tests/cases/` share. All of them are tested in `tests/`.
