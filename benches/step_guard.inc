@@ -1,7 +1,7 @@
 * Solver step guard over the comparator decisions and the phase edges
 *
 * ngspice's step grows by about two a step after an edge and reaches the 40 ns bound some
-* 40 ns later. A StrongARM that regenerates under a step much longer than its time constant
+* 50 ns later. A StrongARM that regenerates under a step much longer than its time constant
 * (some 50 ps) comes out wrong under trapezoidal integration, and a logic edge taken inside
 * one long step leaves the latches ringing from step to step. The guard watches the quantizer
 * from the bench through controlled sources, which load nothing, and sets breakpoints only
