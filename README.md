@@ -30,7 +30,7 @@ The figures below come from the `signoff run` of a fresh-clone `.ci/run` on comm
 | stability_cm2 | 45 deg | 81.8 deg | ff_hot | met |
 | startup, within 5% after the ramp and after a dip | 50 us | 0.64 us | ss_cold, 1 us ramp | met |
 | decision_margin (project row), last decision to a 45% duty CLK fall | 0.5 us | 1.106 us | ss_cold | met |
-| function_typ, function_corners | 1% FS | not measured in the sign-off, whose time the 259-clock sine run does not fit; 0.15% FS at tt in a design run outside it (`make typ`), not run at ss_cold and ff_hot | tt | open |
+| function_typ, function_corners | 1% FS | not measured in the sign-off, whose time the 259-clock sine run does not fit; 0.15% FS at tt in a design run outside it (`make typ` on commit 7653264, schematic with the extracted array and comp_pre), not run at ss_cold and ff_hot | tt | open |
 | sndr, sndr_stretch, model_agreement | 68 dB, 74 dB, 0.5% FS | not measured | | the model is not built yet |
 | logic and flow rows | | not measured | | the decimator is not built yet |
 
@@ -38,7 +38,7 @@ The sign-off notes that the operating point of the dc run at ss_cold and 0.0 of 
 
 The DC code holds beyond the three inputs of the specification. At tt, -0.9 of half FS reads 0.00% FS and +0.9 reads 0.10% FS (24.55 uW), with no latched bit changed inside its window (`signoff sim benches/design.toml dc --corner tt --samples 0 --at dc_input=-0.9,0.9` on commit 7653264, extracted array and comp_pre).
 
-After 50 clocks at 1.2 of half FS, the input steps to 0.5 of half FS, and the code settles within 29 clocks at tt, 35 at ss_cold and 23 at ff_hot. Settled means that every later 8-clock mean lies within 1 cu of its ideal value (`make overload`, on commit 7653264 at tt and ff_hot with 49 clocks after the step, and on commit 7c04ee5 at ss_cold with 80). The code holds +15 for some 21 to 25 clocks after the step, then undershoots to +3 before it settles. The integrator waveforms of these runs were not examined.
+After 50 clocks at 1.2 of half FS, the input steps to 0.5 of half FS, and the code settles within 29 clocks at tt, 35 at ss_cold and 23 at ff_hot. Settled means that every later 8-clock mean lies within 1 cu of its ideal value (`make overload`, schematic with the extracted array and comp_pre, on commit 7653264 at tt and ff_hot with 49 clocks after the step, and on commit 7c04ee5 at ss_cold with 80). The code holds +15 for some 21 to 25 clocks after the step, then undershoots to +3 before it settles. The integrator waveforms of these runs were not examined.
 
 OTA1's own input noise is 6.98 uVrms at worst (its own flicker and thermal limits are 25 and 2 uVrms), and the poly resistors' .noise output is within 0.003% of 4kTR. Noise is a `.noise` estimate of the loop filter with the DACs quiescent, because ngspice has no periodic noise analysis and its devices are silent in transient. Every row of the specification that is not met yet is listed, with its reason, in `signoff/pending`.
 
