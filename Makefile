@@ -6,12 +6,12 @@ CPAR_FF := 45
 
 LEAVES := $(patsubst xschem/%.sch,build/netlist/%.spice,$(wildcard xschem/*.sch))
 
-.PHONY: all netlist loop test signoff ci typ corners mc solver overload core model clean
+.PHONY: all netlist loop test signoff ci typ corners mc solver overload core model model-build logic flow clean
 
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-all: netlist loop core
+all: netlist loop core model-build
 
 # Loop coefficients against the netlists
 loop: netlist
@@ -53,9 +53,27 @@ solver: all
 overload: all
 	signoff sim benches/design.toml overload --corner tt,ss_cold,ff_hot --out build/signoff/overload
 
-# Parts of the specification that are not built yet
-model:
-	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
+# Decimator against its reference, Verilator and Icarus
+logic:
+	rtl/logic.sh
+
+# Decimator through the stock flow
+flow:
+	flow/run.sh
+
+# Real-number model with block parameters simulated at tt
+model: all
+	signoff sim signoff/nap_sturdy.toml model --corner tt --samples 0 --out build/signoff/model
+
+# Verilator build of the model testbench
+MODEL_SOURCES := model/sturdy_model.sv model/model_tb.sv
+model-build: build/model/obj/model_tb
+build/model/obj/model_tb: $(MODEL_SOURCES)
+	@mkdir -p build/model
+	verilator --binary --timing -Wno-fatal -O2 --build-jobs 2 --top-module model_tb \
+		-Mdir build/model/obj -o model_tb $(MODEL_SOURCES) > build/model/verilator.log 2>&1 \
+		|| { tail -20 build/model/verilator.log >&2; exit 1; }
+	@test -x $@
 
 netlist: $(LEAVES)
 

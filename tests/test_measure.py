@@ -137,12 +137,17 @@ def step_at_window(boundary, before, after):
     return level
 
 
-def run_post(script, folder, dc_input=None):
+MODEL_PARAMETERS = ROOT / "tests" / "cases" / "model_params_nominal.txt"
+
+
+def run_post(script, folder, dc_input=None, extra=None):
     env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     env["SIGNOFF_DIR"] = str(folder)
     if dc_input is not None:
         env["SIGNOFF_DC_INPUT"] = f"{dc_input}"
-    return subprocess.run([sys.executable, str(ROOT / "benches" / script)], cwd=ROOT, env=env,
+    if extra is None:
+        extra = ["--model-parameters", str(MODEL_PARAMETERS)] if script == "dc_post.py" else []
+    return subprocess.run([sys.executable, str(ROOT / "benches" / script)] + extra, cwd=ROOT, env=env,
                           capture_output=True, text=True, timeout=120)
 
 
@@ -310,7 +315,8 @@ def test_dc_input_from_argument(tmp_path):
     write_run(tmp_path / "dc.dat", dc_pairs())
     env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     result = subprocess.run([sys.executable, str(ROOT / "benches" / "dc_post.py"), str(tmp_path),
-                             "--dc-input", "0.3"], cwd=ROOT, env=env, capture_output=True, text=True)
+                             "--dc-input", "0.3", "--model-parameters", str(MODEL_PARAMETERS)],
+                            cwd=ROOT, env=env, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     mean_c = 8 * 5 / 8 + (5 * 3 + 3 * 5) / 8
     assert figures(result.stdout)["code_error_pct"] == pytest.approx(100 * abs(mean_c - 4.5) / 30, abs=1e-3)

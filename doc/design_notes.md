@@ -107,3 +107,12 @@ The breakpoint windows at fixed delays were replaced by a step guard (`benches/s
 
 ## Drawn comp_pre decided high at -1 mV
 The decision testbench at tt with the extracted comp_pre decides +1 for -10 uV, -100 uV and -1 mV, at the production settings and at a 50 ps bound alike, and its decisions take 15 to 17 ns against 5 ns with the schematic (`signoff sim benches/design.toml decision --corner tt`, and the same with `--schematic`, which decides every sign right). An earlier run read -1 at -1 mV, but that run ended before the latched output of its last decision could be read, and the testbench then counted an unread output as negative. The drawn wiring therefore leaves an input-referred offset above 1 mV and adds load on the latch nodes. comp_pre sets the 1.5-bit thresholds at +-4 cu of the residue, where one cu is about 20 mV, so an offset of a few millivolts is a small part of a cu. The flash covers +-8 cu, which is far more than the loop needs to absorb such an offset, so the cell was left as drawn. Its offset has not been measured beyond these three inputs. The decision testbench is therefore judged on the schematic for the sign of each decision and on both netlists for agreement between the two solver settings.
+
+## Model codes raced the decimator
+The first model drove HI, LO and T with blocking assignments on the CLK fall, the edge on which the decimator samples them. Under Verilator the decimator read the new code and failed every output of the logic testbench, and under Icarus it read the old one and passed. The model now latches its outputs with nonblocking assignments, so logic clocked on the same fall reads the previous code, as it does behind the modulator's latches, and the logic testbench also passes the codes through a 5 ns delay.
+
+## comp_pre thresholds sit inside +-4 cu
+The block simulations of the model read the coarse thresholds at +-51.5 mV at tt, +-45.4 mV at ss_cold and +-62.6 mV at ff_hot without mismatch, against the +-80 mV (+-4 cu) of the ladder taps. The static threshold of comp_pre thus lies about 1.4 cu inside the tap difference. Its cause in the preamplifier was not analysed. The flash resolves residues of up to +-8 cu, which absorbs a threshold error of up to 4 cu, so the modulator is unaffected and the circuit was left as it is. The model takes the measured thresholds, with the mismatch of the run's sample.
+
+## Recovery from the integrator rails
+With each integrator started at a rail of its output swing (about 0.73 V differential at tt), the model takes 13 to 25 clocks until both integrator outputs stay within 0.5 V differential, against the 20 clocks that the model must meet. The first integrator reaches its opposite rail within two clocks, but the second discharges through R2 and C2 at only about 0.04 V a clock, and the loop then overshoots once. The case stays in the tests as an expected failure and is listed in `signoff/pending`.
