@@ -1,6 +1,6 @@
 # nap-sturdy
 
-nap-sturdy is a microwatt delta-sigma ADC core for rail and current-sense telemetry on SKY130. It is a second-order continuous-time sturdy MASH modulator clocked at 256 kHz for a 2 kHz band (OSR 64). An active-RC loop filter drives a 1.5-bit quantizer, a capacitor array takes that quantizer's residue by charge redistribution, and a zeroth-order 3-bit flash quantizes the residue. Both codes return in parallel through fifteen equal res_high_po DAC elements, so the loop feeds back the combined code c = 8 V1 + V2 and the cancellation of the first-stage error rests on a capacitor ratio instead of on RC. A SystemVerilog sinc3 decimator by 32 will follow the modulator.
+nap-sturdy is a microwatt delta-sigma ADC core for rail and current-sense telemetry on SKY130. It is a second-order continuous-time sturdy MASH modulator clocked at 256 kHz for a 2 kHz band (OSR 64). An active-RC loop filter drives a 1.5-bit quantizer, a capacitor array takes that quantizer's residue by charge redistribution, and a zeroth-order 3-bit flash quantizes the residue. Both codes return in parallel through fifteen equal res_high_po DAC elements, so the loop feeds back the combined code c = 8 V1 + V2 and the cancellation of the first-stage error rests on a capacitor ratio instead of on RC. A SystemVerilog sinc3 decimator by 32 turns the codes into 20-bit words at 8 kHz, and a SystemVerilog real-number model with block parameters simulated at each corner carries the long records (SNDR) that the transistor runs cannot.
 
 ```
  INP/INN --Rin--+--[OTA1, C1]--x1--R2--+--[OTA2, C2+Rz]--y--+--> residue array, top plates track y
@@ -15,7 +15,7 @@ nap-sturdy is a microwatt delta-sigma ADC core for rail and current-sense teleme
 
 ## Results
 
-The figures below come from the `signoff run` of a fresh-clone `.ci/run` on commit 7653264, whose circuits and solver settings are those of this release (the later commits change documents and design-time testbenches, and move the step guard's instance of the timing and stf2 testbenches into one include, after which the timing testbench gave the same margin at tt and stf2 read 0.067% at tt without mismatch). Each gives the worst case over the corners, inputs and mismatch samples of its row. The residue array and comp_pre are simulated from their extracted layouts, every other block from its schematic (transistor level, estimated wire loads).
+The figures below come from the `signoff run` of a fresh-clone `.ci/run` on commit f57091e, whose circuits, model, decimator and solver settings are those of this release (the later commits change documents and design-time testbenches only). Each gives the worst case over the corners, inputs, RC scales and mismatch samples of its row. The residue array and comp_pre are simulated from their extracted layouts, every other block from its schematic (transistor level, estimated wire loads). The datasheet, `doc/datasheet.md`, gives every row with its margin, and the power and noise of each block.
 
 | row | limit | result | where | state |
 |---|---|---|---|---|
@@ -24,15 +24,23 @@ The figures below come from the `signoff run` of a fresh-clone `.ci/run` on comm
 | power, analog with reference current | 40 uW | 24.56 uW (24.46 to 24.56 over the three inputs) | tt, 1.8 V, 27 C, +0.7 of half FS | met |
 | power_stretch | 25 uW | 24.56 uW | tt | stretch, met |
 | noise, input-referred 10 Hz to 2 kHz, .noise estimate | 70 uVrms | 15.0 uVrms | ss_cold process and supply, 27 C | met |
+| sndr, model at -3 dBFS and 1 kHz, RC x 0.8 to 1.2, three mismatch samples | 68 dB | 68.83 dB (68.8 to 87.1 over the 27 runs) | ss_cold, RC x 1.2, sample 3 | met |
+| sndr_stretch | 74 dB | 68.83 dB | ss_cold, RC x 1.2, sample 3 | stretch, missed |
+| model_agreement, model against transistors on the dc_code runs | 0.5% FS | 0.10% FS (0.00% FS in the other eight runs) | ff_hot, -0.7 of half FS | met |
 | stability_ota1, phase margin | 45 deg | 75.4 deg | ff_hot | met |
 | stability_ota2 | 45 deg | 55.6 deg | ff_hot | met |
 | stability_cm1, Tian probe in the CMFB path | 45 deg | 61.3 deg | ss_cold | met |
 | stability_cm2 | 45 deg | 81.8 deg | ff_hot | met |
 | startup, within 5% after the ramp and after a dip | 50 us | 0.64 us | ss_cold, 1 us ramp | met |
+| logic_bench, decimator against its reference, Verilator and Icarus | 0 | 0 failures | | met |
+| logic_reset, unknown outputs after reset, Icarus | 0 | 0 | | met |
+| flow_routing, detailed-routing violations | 0 | 0 | stock flow, sky130hd | met |
+| flow setup slack, slow and fast, 5% derate | 0 ns | 3870.0 and 3882.3 ns | | met |
+| flow hold slack, slow and fast, 5% derate | 0 ns | 0.118 and 0.091 ns | | met |
 | decision_margin (project row), last decision to a 45% duty CLK fall | 0.5 us | 1.106 us | ss_cold | met |
-| function_typ, function_corners | 1% FS | not measured in the sign-off, whose time the 259-clock sine run does not fit; 0.15% FS at tt in a design run outside it (`make typ` on commit 7653264, schematic with the extracted array and comp_pre), not run at ss_cold and ff_hot | tt | open |
-| sndr, sndr_stretch, model_agreement | 68 dB, 74 dB, 0.5% FS | not measured | | the model is not built yet |
-| logic and flow rows | | not measured | | the decimator is not built yet |
+| function_typ, function_corners | 1% FS | not measured in the sign-off, whose time the 259-clock sine run does not fit; 0.15% FS at tt in a design run outside it (`make typ` on commit 7653264, schematic with the extracted array and comp_pre, same circuits), not run at ss_cold and ff_hot | tt | open |
+
+In that run the inverted CMFB sense in OTA1 fails stability_cm1 and the comb stage off by one fails logic_bench, as they must. The third planted fault, a DAC element with its ground-side Ru drawn 301 um long instead of 3010 um, is not caught cleanly. It brings sndr down to 10.6 to 35.8 dB in 15 of its 27 runs, but in the other 12 the block simulations cannot hold the loop filter's operating point for the noise estimate, and the model testbench stops without a figure. The sign-off counts that as a crash, so the fault stands in `signoff/pending`.
 
 The sign-off notes that the operating point of the dc run at ss_cold and 0.0 of half FS converged only through ngspice's transient fallback. RST_N holds the integrators shorted and c at -1 for the first three clocks, so that run also starts from a known state, and its code error is 0.00% FS.
 
@@ -54,7 +62,7 @@ On a fresh machine, install the packages and run every check with:
 bash .ci/run
 ```
 
-It installs what the build needs (libopenblas-dev, and numpy, scipy, pytest and pydsm from PyPI), builds the netlists from the schematics and the core layout from its Magic script (`make`), runs the unit tests (`make test`) and then `signoff run` on every configuration in `signoff/`. The project needs the `signoff` command, the project's sign-off tool, besides ngspice, xschem, Magic and the SKY130 PDK under `$PDK_ROOT`. Only a run that ends in `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+It installs what the build needs (libopenblas-dev, and numpy, scipy, pytest and pydsm from PyPI), builds the netlists from the schematics, the core layout from its Magic script and the model under Verilator (`make`), runs the unit tests (`make test`) and then `signoff run` on every configuration in `signoff/`. The project needs the `signoff` command, the project's sign-off tool, besides ngspice, xschem, Magic, Verilator, Icarus Verilog, Yosys, OpenROAD with the stock flow (ORFS) in `$FLOW_HOME`, and the SKY130 PDK under `$PDK_ROOT`. Only a run that ends in `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 | target | what it runs |
 |---|---|
@@ -64,6 +72,9 @@ It installs what the build needs (libopenblas-dev, and numpy, scipy, pytest and 
 | `make corners` | each block's shortest testbench at the eight crossed corners |
 | `make mc` | dc at the three inputs with five fixed seeds at tt, ss_cold and ff_hot |
 | `make overload` | 50 clocks at 1.2 of half FS, then 80 at 0.5, and the clocks until the code settles |
+| `make model` | the block simulations at tt and the real-number model at -3 dBFS and 1 kHz, with every parameter and the SNDR printed |
+| `make logic` | the decimator against its reference under Verilator and Icarus, and the reset test |
+| `make flow` | the decimator through the stock OpenROAD flow on sky130hd, with the slacks at the slow and fast corners |
 
 The design-time targets use `benches/design.toml`, which adds the crossed corners and the design-time testbenches to the sign-off configuration. Their runs are long (about 25 s a whole-modulator clock with the machine shared), and the sign-off does not repeat them.
 
@@ -77,6 +88,8 @@ The design-time targets use `benches/design.toml`, which adds the crossed corner
 | CLK | input | 256 kHz, 50% duty |
 | RST_N | input | low shorts the integrators and holds c = -1; release it just after a CLK fall |
 | HI, LO, T[6:0] | output | codes, latched on the CLK fall |
+
+The decimator (`rtl/decimator.sv`, module `decimator`) takes CLK, RST_N, HI, LO and T[6:0] and gives DATA[19:0] with a VALID strobe. Its ports, timing and use are in the datasheet, `doc/datasheet.md`.
 
 One code unit (cu) is 60 mV differential at the input, so c = +-15 is +-0.9 V. The ideal DC code for an input of x half-FS is 15 x. The codes are valid from the second CLK fall after RST_N rises.
 
@@ -102,6 +115,10 @@ The StrongARMs regenerate in a few nanoseconds (a 10 uV decision takes 5 ns at t
 
 ![Drawn core](doc/core_layout.png)
 
+The real-number model (`model/sturdy_model.sv`) runs the same loop as state equations: both active-RC integrators with their OTAs' gain, bandwidth and output swing, stepped in 128 fixed sub-steps per half clock, the fifteen DAC element weights, the array's D1eff and k0, the measured thresholds of both comp_pre and the seven comp_sa, and an input-referred noise sequence sized from the .noise estimate. Every one of these comes from `model/block_params.py`, which simulates the blocks (`model/decks/`) at the corner and mismatch sample of the run with the same models and cells as the transistor testbenches, extracted core included. The model runs under Verilator (built by `make`) and Icarus from one source and gives identical codes in both. Integrator RC scales through the capacitors, so the DAC and input resistors keep their ratio.
+
+The sinc3 decimator (`rtl/decimator.sv`) combines the fifteen element bits into c on each CLK fall, integrates three times at 256 kHz and differences three times at 8 kHz in 20-bit arithmetic. `flow/run.sh` takes it through the stock OpenROAD flow on sky130hd and times the routed design at the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, 100 C) libraries with a 5% derate.
+
 Design failures met on the way, with their causes and fixes, are in `doc/design_notes.md`. The design review of the plan is in `doc/design_review.rst`.
 
 ## Simulation cost
@@ -124,5 +141,10 @@ The whole modulator has 723 MOSFETs and 4471 circuit equations. With the product
 | switching (design) | C_V1 drive and neutral switch overlap, idle current of quant_timing and the array at ff_hot | v1_overlap_on_ns, v1_overlap_off_ns |
 | solver (design) | 30 clocks of dc at the production settings and at a 1 ns step | code_differences, running_difference_cu |
 | overload (design) | 50 clocks at 1.2 of half FS, then 80 at 0.5 | recovery_clocks |
+| model | block simulations at the run's corner and sample (`model/block_params.py`), then the real-number model for 1024 + 2^15 clocks at -3 dBFS and 1 kHz with RC scaled by {rc_scale} | sndr_db, signal_dbfs, and every block parameter |
+| logic | the decimator around the model under Verilator and Icarus against a direct convolution, and the Icarus reset test | failures, unknown_outputs |
+| flow | the decimator through the stock OpenROAD flow (sky130hd, slow and fast corners, 5% derate), timed one corner at a time | route_violations, setup and hold slack at each corner |
+
+The dc testbench also runs the model at the same corner and input, from the same reset state and over the same 64 windows, with block parameters simulated from the run's own models and cells, and prints `model_diff_pct`. The model runs without its noise there, because the transistors are silent in transient.
 
 The track error compares sinc3/32 of the code with sinc3/32 of the input averaged over each DAC pulse window, because c[n] follows the input at the centre of its own DAC pulse. The measurements written in Python are in `scripts/measure.py` and the post scripts in `benches/`, and each measurement written in an ngspice control block is an include that its testbench and its known-answer decks in `tests/cases/` share. All of them are tested in `tests/`.
