@@ -64,6 +64,7 @@ flow:
 # Real-number model with block parameters simulated at tt
 model: all
 	signoff sim signoff/nap_sturdy.toml model --corner tt --samples 0 --out build/signoff/model
+	@sed -n '/^model_bench: 1024/,$$p' build/signoff/model/spec/model/tt/command.log
 
 # Verilator build of the model testbench
 MODEL_SOURCES := model/sturdy_model.sv model/model_tb.sv

@@ -36,7 +36,7 @@ The plan was reviewed before any circuit was designed. The reviewers worked conc
      - The model sees 0.61 to 1.55 of nominal RC. An NTF with a peak of 2.0 reaches 15.7 at 0.63, and a pure (1 - z^-1)^2 NTF is unstable below 0.71.
      - serious
      - The NTF has a peak gain of 1.5. The loop synthesis script checks the loop stable, in range and above 68 dB SQNR from 0.61 to 1.55 of nominal RC.
-     - loop synthesis script and its tests; ``sndr`` row once the model exists
+     - loop synthesis script and its tests; ``sndr`` row, whose model runs at RC x 0.8, 1.0 and 1.2 of each corner's own RC (68.8 dB at worst, ss_cold at RC x 1.2)
    * - R6
      - With +-0.3 V swings the NMOS output devices keep 0.15 V at nominal RC, and at ff_hot OTA1 enters triode.
      - serious
@@ -51,7 +51,7 @@ The plan was reviewed before any circuit was designed. The reviewers worked conc
      - DAC units at a sigma of 0.1% miss 68 dB in about one seed set in four, and units written with m share one mismatch draw.
      - serious
      - Each Ru is W = 0.35 um, L = 3010 um (1050 um2, 0.05% for a differential unit) and is its own instance.
-     - ``sndr`` row with three samples once the model exists
+     - ``sndr`` row with three samples, whose block simulations draw each DAC element's own mismatch (element spread 0.04 to 0.05%)
    * - R9
      - About 1,200 MOSFETs at about 5 s per clock need 420 core-minutes for the sign-off run and 33 minutes for one sine run at ss_cold.
      - blocking
@@ -136,7 +136,7 @@ The landed circuits were read device by device, and short block testbenches and 
      - An input beyond full scale rails both integrators, and the code takes tens of clocks to settle after it returns.
      - minor
      - The ``overload`` testbench runs 50 clocks at 1.2 of half FS, then 80 at 0.5, and prints the clocks until every later 8-clock mean of the code lies within 1 cu of its ideal value.
-     - ``overload`` testbench and its known-answer tests; recovery in 29 clocks at tt, 35 at ss_cold and 23 at ff_hot (README)
+     - ``overload`` testbench and its known-answer tests; recovery in 29 clocks at tt, 35 at ss_cold and 23 at ff_hot (README and datasheet); the model's recovery from its rails in ``tests/test_model.py`` (up to 25 clocks, listed in ``signoff/pending``)
    * - R23
      - A whole-modulator clock took 5.2 to 9.5 s against 3 s, the sine run 27 minutes and CI 46 minutes.
      - serious

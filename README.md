@@ -123,7 +123,7 @@ Design failures met on the way, with their causes and fixes, are in `doc/design_
 
 ## Simulation cost
 
-The whole modulator has 723 MOSFETs and 4471 circuit equations. With the production solver settings a clock takes about 800 time points (82 752 for the 103 clocks of the dc run at tt and +0.7 of half FS), most of them in the comparator decisions and the quantizer's logic edges (see `doc/solver_settings.md`). In the fresh-clone `signoff run` on commit 7653264, with up to twelve sign-off runs and four to six design-time simulations sharing the eight cores, each dc run took 53 to 69 minutes and the whole `.ci/run` 83 minutes. Fourteen clocks at tt took 342 s with eight other simulations on the machine (24 s a clock). This misses the target of 3 s a clock and 20 minutes for the longest run, and each attempt is in `doc/attempts/speed.md`. The sine run of 259 clocks at tt took 116 minutes with the machine shared (207 922 time points), so the sine testbench runs outside the sign-off (`make typ`) and the function rows stand in `signoff/pending`.
+The whole modulator has 723 MOSFETs and 4471 circuit equations. With the production solver settings a clock takes about 800 time points (82 752 for the 103 clocks of the dc run at tt and +0.7 of half FS), most of them in the comparator decisions and the quantizer's logic edges (see `doc/solver_settings.md`). In the fresh-clone `signoff run` on commit 7653264, with up to twelve sign-off runs and four to six design-time simulations sharing the eight cores, each dc run took 53 to 69 minutes and the whole `.ci/run` 83 minutes. On commit f57091e, which adds the model (27 runs of about 1.5 minutes, each with its block simulations), the decimator's testbenches and flow, and their faults, the sign-off's rows took 88 minutes and the whole `.ci/run` 103 minutes, with two design-time simulations sharing the machine. Fourteen clocks at tt took 342 s with eight other simulations on the machine (24 s a clock). This misses the target of 3 s a clock and 20 minutes for the longest run, and each attempt is in `doc/attempts/speed.md`. The sine run of 259 clocks at tt took 116 minutes with the machine shared (207 922 time points), so the sine testbench runs outside the sign-off (`make typ`) and the function rows stand in `signoff/pending`.
 
 ## Testbenches
 

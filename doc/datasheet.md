@@ -141,3 +141,4 @@ These are listed in `signoff/pending`, and no release is cut while a binding one
 - A whole-modulator clock takes about 24 s of CPU at tt against a target of 3 s.
 - At the crossed corner fs_hot, one comp_sa decision at -10 uV differs between the production solver settings and the fine-step reference.
 - The model takes up to 25 clocks to recover from its integrator rails, against 20.
+- The planted fault of a DAC element drawn with a wrong length lowers the model's SNDR to 10.6 to 35.8 dB where the block simulations finish, but in 12 of its 27 runs they cannot hold the loop filter's operating point for the noise estimate, so the sign-off does not count it as caught.
