@@ -6,12 +6,12 @@ CPAR_FF := 45
 
 LEAVES := $(patsubst xschem/%.sch,build/netlist/%.spice,$(wildcard xschem/*.sch))
 
-.PHONY: all netlist loop test signoff ci typ corners mc solver overload core model model-build logic flow clean
+.PHONY: all osdi netlist loop test signoff ci typ corners mc solver overload core model model-build logic flow clean
 
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-all: netlist loop core model-build
+all: netlist loop core model-build osdi
 
 # Loop coefficients against the netlists
 loop: netlist
@@ -20,18 +20,21 @@ loop: netlist
 test:
 	python3 -m pytest -q tests
 
-# Whole sign-off on every configuration
-# Twelve runs share the eight cores, so the ninth dc run need not wait for a
-# whole dc run to end.
+# Whole sign-off on every configuration, one run a core
+JOBS ?= $(shell nproc)
 signoff: all
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run -j 12 $$config || exit 1; done
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; start=$$(date +%s); \
+		signoff run -j $(JOBS) $$config || exit 1; \
+		echo "signoff run $$config: $$(( $$(date +%s) - start )) s on $(JOBS) cores"; \
+	done
 
 ci: all test signoff
 
 # Whole modulator at tt, code by code
 typ: all
-	signoff sim benches/design.toml sine --corner tt
-	python3 scripts/measure.py codes build/signoff/design.sim.sine/spec/sine/tt/sine.dat
+	signoff sim signoff/nap_sturdy.toml sine --corner tt --out build/signoff/typ
+	python3 scripts/measure.py codes build/signoff/typ/spec/sine/tt/sine.dat
 
 # Crossed corners, each block's shortest testbench once; signoff sim takes no single
 # mismatch sample, so stf2, whose row has samples, runs with the first two
@@ -47,7 +50,7 @@ mc: all
 
 # Production solver settings against a 1 ns step, 30 clocks of dc
 solver: all
-	signoff sim benches/design.toml solver --corner tt,ss_cold,ff_hot --at dc_input=0.7 --out build/signoff/solver
+	signoff sim benches/design.toml solver --corner tt,ss_cold,ff_hot --at dc_input=-0.7,0,0.7 -j 9 --out build/signoff/solver
 
 # Recovery from 1.2 of half FS
 overload: all
@@ -77,6 +80,13 @@ build/model/obj/model_tb: $(MODEL_SOURCES)
 	@test -x $@
 
 netlist: $(LEAVES)
+
+# Step bound of the testbenches' solver guard
+osdi: build/osdi/step_bound.osdi
+build/osdi/%.osdi: benches/%.va
+	@mkdir -p build/osdi
+	openvaf $< -o $@ > build/osdi/$*.log 2>&1 || { cat build/osdi/$*.log >&2; exit 1; }
+	@test -s $@
 
 # Drawn core; Magic exits 0 on a script error, so the rule checks for both cells
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -87,10 +87,11 @@ echo "production settings: $&npoints time points"
 .endc
 .include $ROOT/benches/measure_decision.inc
 
-* the same inputs at a 50 ps maximum step, with Sparse 1.3, because KLU stops at the first
-* comparator clock with too small a step
+* the same inputs at a 50 ps maximum step and trtol 1, with Sparse 1.3, because KLU stops at
+* the first comparator clock with too small a step
 .control
 reset
+option trtol=1
 tran 5p 15u 0 50p
 let vsup = v(vdd)[0]
 let ckpre = v(ck1) / vsup

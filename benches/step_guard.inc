@@ -4,26 +4,29 @@
 * 50 ns later. A StrongARM that regenerates under a step much longer than its time constant
 * (some 50 ps) comes out wrong under trapezoidal integration, and a logic edge taken inside
 * one long step leaves the latches ringing from step to step. The guard watches the quantizer
-* from the bench through controlled sources, which load nothing, and sets breakpoints only
-* where they are needed: an XSPICE oscillator toggles a bridge onto a 1 MOhm resistor, every
-* toggle is a breakpoint, and after each breakpoint ngspice cuts the step to a tenth of the
-* spacing. The windows follow the circuit's own phases, so they hold at
-* every corner and for every input.
+* from the bench through controlled sources, which load nothing, and bounds the step only
+* where it must: the window level drives a Verilog-A device (step_bound.va) that calls
+* $bound_step. It sets no breakpoint and is no XSPICE device, so the order is never cut and
+* trtol stays as the deck sets it. The windows follow the circuit's own phases, so they hold
+* at every corner and for every input.
 *
-* From the CLK rise until the flash has decided, a sequence window (25 MHz, a breakpoint every
-* 20 ns) keeps every step below about 10 ns while the phases run, so that the fall of each
-* inverter output is seen. Outside it the 40 ns bound of the testbench applies.
+* From the CLK rise until the flash has decided, a sequence window bounds the step at 10 ns
+* while the phases run, so that the fall of each inverter output is seen. Outside it the
+* 40 ns bound of the testbench applies.
 *
 * Each phase (ELD, CK1, V1EN, CK2) of quant_timing is made by an RC delay into a long-channel
 * inverter (DBELD, DBCK1, DBV1EN, DBCK2), whose output falls over some 10 ns just before its
-* phase rises. A coarse window (100 MHz, a breakpoint every 5 ns) opens when that output falls
-* below 90% of the supply, so that its fall is seen in time. Below 55%, some 3 ns before the
-* phase rises, the window turns fine: 1 GHz for the comparator clocks CK1 and CK2 (a breakpoint
-* every 0.5 ns, as the decision testbench requires) and 500 MHz for the logic edges ELD and
-* V1EN. A window shuts 1.5 ns after its phase has risen (ELD; V1EN with the neutral gate V1ENB
-* of C_V1 fallen, so that the break-before-make handshake is inside) or after every comparator
-* on it holds a latch separation of 60% of the supply (CK1: the two comp_pre; CK2: the seven
-* comp_sa). A comparator that never decides keeps its window open until the CLK fall.
+* phase rises. A coarse window (5 ns) opens when that output falls below 90% of the supply,
+* so that its fall is seen in time. Below 55%, some 3 ns before the phase rises, the window
+* turns fine: 0.5 ns for the comparator clocks CK1 and CK2, as the decision testbench requires,
+* and 1 ns for the logic edges ELD and V1EN. A window shuts 1.5 ns after its phase has risen
+* (ELD; V1EN with the neutral gate V1ENB of C_V1 fallen, so that the break-before-make
+* handshake is inside) or after every comparator on it holds a latch separation of 60% of the
+* supply (CK1: the two comp_pre; CK2: the seven comp_sa). A comparator that never decides
+* keeps its window open until the CLK fall.
+*
+* A bound takes effect from the step after the one that raised the level, so the whole-modulator
+* post scripts read the window level at each phase edge and void a run with a late window.
 *
 * Ports: the supply; CLK; the inverter outputs DBELD, DBCK1, DBV1EN and DBCK2; the phase outputs ELD
 * and V1EN and the gate V1ENB; the latch nodes OUTX and OUTY of the two comp_pre and of the seven comp_sa.
@@ -64,11 +67,11 @@ blevel_flash level_flash 0 v=(1-sstep(v(done_flash)-0.5))
 blevel_seq level_seq 0 v=0.25*sstep(v(clk)/v(vdd)-0.5)*(1-sstep(v(done_flash)-0.5))
 bwindow window 0 v=max(max(max(v(level_eld),v(level_pre)),max(v(level_v1),v(level_flash))),v(level_seq))
 
-* the oscillator and its bridge, whose every toggle is a breakpoint
-aguard window tick guard_osc
-.model guard_osc d_osc(cntl_array=[0 0.1 0.25 0.5 0.75 1] freq_array=[1e3 1e3 2.5e7 1e8 5e8 1e9]
-+ duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)
-abridge [tick] [breaks] guard_bridge
-.model guard_bridge dac_bridge(out_low=0 out_high=1 t_rise=1e-11 t_fall=1e-11)
-rbreaks breaks 0 1meg
+* step bound from the window level
+nbound window guard_bound
+.model guard_bound step_bound sequence=10n coarse=5n logic=1n decision=0.5n
 .ends step_guard
+
+* Truncation-error factor of the production settings, chosen against the 1 ns reference
+* (doc/solver_settings.md); 4 and the default of 7 moved codes at ff_hot
+.options trtol=2

@@ -119,5 +119,5 @@ def test_step_guard_stays_open_without_decision():
 
 def test_step_guard_sequence_window():
     figures = run_deck("step_guard_sequence.sp")
-    assert figures["sequence_step_ns"] <= 11.0
+    assert figures["sequence_step_ns"] <= 10.01
     assert figures["after_step_ns"] == pytest.approx(40.0, abs=0.01)

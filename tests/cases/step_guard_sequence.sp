@@ -14,6 +14,7 @@ xguard vdd clk high high high high low low high high high low high
 + fx fy fx fy fx fy fx fy fx fy fx fy fx fy step_guard
 
 .control
+pre_osdi ../../build/osdi/step_bound.osdi
 tran 1n 900n 0 40n
 let n = length(time)
 let i = 1

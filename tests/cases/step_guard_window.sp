@@ -18,6 +18,7 @@ xguard vdd low high high dbck1 hx hy lx ly high high low high
 + high low high low high low high low high low high low high low step_guard
 
 .control
+pre_osdi ../../build/osdi/step_bound.osdi
 tran 1n 400n 0 10n
 let n = length(time)
 let i = 1

@@ -1,0 +1,24 @@
+// Solver step bound from a window level
+`include "disciplines.vams"
+
+module step_bound(w);
+    inout w;
+    electrical w;
+
+    parameter real sequence = 10e-9 from (0:inf);
+    parameter real coarse = 5e-9 from (0:inf);
+    parameter real logic = 1e-9 from (0:inf);
+    parameter real decision = 0.5e-9 from (0:inf);
+
+    // Levels 0.25, 0.5, 0.75 and 1; the device draws no current
+    analog begin
+        if (V(w) > 0.875)
+            $bound_step(decision);
+        else if (V(w) > 0.625)
+            $bound_step(logic);
+        else if (V(w) > 0.375)
+            $bound_step(coarse);
+        else if (V(w) > 0.125)
+            $bound_step(sequence);
+    end
+endmodule
