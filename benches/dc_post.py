@@ -85,13 +85,13 @@ def main(argv=None):
         print(f"dc_post: {len(data['time'])} time points", flush=True)
         windows = measure.code_windows(data)
         result = measure.dc_figures(data, dc_input, windows=windows)
-        flips = measure.code_flips(data, windows)
+        faults = measure.solver_faults(data, windows)
     except measure.MeasureError as error:
         print(f"dc_post: {error}", file=sys.stderr)
         return 1
 
-    # Void a run whose DAC saw a code change inside its window
-    if measure.report_flips(flips, "dc_post"):
+    # Void a run with a code change inside its window or a late step window
+    if measure.report_void(faults, "dc_post"):
         return 1
 
     # Run the model at the same input

@@ -11,7 +11,7 @@ rinn innsrc inn 100
 .control
 set num_threads=1
 option klu
-save v(clk) v(rst_n) v(inp) v(inn) v(hi) v(lo) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) i(vdd) i(vref)
+save v(clk) v(rst_n) v(inp) v(inn) v(hi) v(lo) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) i(vdd) i(vref) v(xguard.window) v(xdut.xquant.eld) v(xdut.xquant.ck1) v(xdut.xquant.xtiming.v1en) v(xdut.ck2)
 tran 5n 519.6u 0 40n
 let clk = v(clk)
 let rst_n = v(rst_n)
@@ -27,8 +27,13 @@ let t5 = v(t5)
 let t6 = v(t6)
 let ivdd = -i(vdd)
 let ivref = -i(vref)
+let window = v(xguard.window)
+let eld = v(xdut.xquant.eld)
+let ck1 = v(xdut.xquant.ck1)
+let v1en = v(xdut.xquant.xtiming.v1en)
+let ck2 = v(xdut.ck2)
 set wr_singlescale
 set wr_vecnames
-wrdata overload.dat clk rst_n vin hi lo t0 t1 t2 t3 t4 t5 t6 ivdd ivref
+wrdata overload.dat clk rst_n vin hi lo t0 t1 t2 t3 t4 t5 t6 ivdd ivref window eld ck1 v1en ck2
 .endc
 .end

@@ -27,11 +27,11 @@ def main(argv=None):
         data = measure.read_wrdata(path)
         windows = measure.code_windows(data)
         result = measure.recovery(data, windows=windows)
-        flips = measure.code_flips(data, windows)
+        faults = measure.solver_faults(data, windows)
     except measure.MeasureError as error:
         print(f"overload_post: {error}", file=sys.stderr)
         return 1
-    if measure.report_flips(flips, "overload_post"):
+    if measure.report_void(faults, "overload_post"):
         return 1
 
     print(f"overload_post: input step at window {result['step_window']}, "

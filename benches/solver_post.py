@@ -24,8 +24,8 @@ def compare(production, fine, count=WINDOWS):
         windows = measure.code_windows(data)
         if len(windows["codes"]) < count:
             raise measure.MeasureError(f"{len(windows['codes'])} DAC windows, {count} needed")
-        runs.append((windows, measure.code_flips(data, windows)))
-    (first, first_flips), (second, second_flips) = runs
+        runs.append((windows, measure.solver_faults(data, windows)))
+    (first, first_faults), (second, second_faults) = runs
     differ = [n for n in range(count)
               if (first["v1"][n], first["v2"][n]) != (second["v1"][n], second["v2"][n])]
     running = np.cumsum(first["codes"][:count].astype(int) - second["codes"][:count].astype(int))
@@ -34,8 +34,10 @@ def compare(production, fine, count=WINDOWS):
         "code_differences": len(differ),
         "differing_windows": differ,
         "running_difference_cu": int(np.max(np.abs(running))),
-        "flips_production": len(first_flips),
-        "flips_fine": len(second_flips),
+        "flips_production": len(first_faults["flips"]),
+        "flips_fine": len(second_faults["flips"]),
+        "late_production": len(first_faults["late"]),
+        "late_fine": len(second_faults["late"]),
         "codes_production": first["codes"][:count],
         "codes_fine": second["codes"][:count],
     }
@@ -84,6 +86,8 @@ def main(argv=None):
     print(f"running_difference_cu = {result['running_difference_cu']}")
     print(f"flips_production = {result['flips_production']}")
     print(f"flips_fine = {result['flips_fine']}")
+    print(f"late_windows_production = {result['late_production']}")
+    print(f"late_windows_fine = {result['late_fine']}")
     print(f"time_production_s = {times[0]:.1f}")
     print(f"time_fine_s = {times[1]:.1f}")
     return 0

@@ -10,7 +10,8 @@ import numpy as np
 
 FLASH_BITS = tuple(f"t{k}" for k in range(7))
 CODE_BITS = ("hi", "lo") + FLASH_BITS
-COLUMNS = ("time", "clk", "rst_n", "vin") + CODE_BITS + ("ivdd", "ivref")
+PHASES = ("eld", "ck1", "v1en", "ck2")
+COLUMNS = ("time", "clk", "rst_n", "vin") + CODE_BITS + ("ivdd", "ivref", "window") + PHASES
 
 HALF_FS_CU = 15
 FS_CU = 2 * HALF_FS_CU
@@ -23,6 +24,10 @@ DC_CLOCKS = 99
 
 # A latched bit may move only this long after the CLK fall that opens its window
 LATCH_SETTLE = 20e-9
+
+# Step guard level above which each phase edge is stepped finely (benches/step_bound.va):
+# 1 ns for the logic edges, 0.5 ns for the comparator clocks
+FINE_LEVEL = {"eld": 0.625, "ck1": 0.875, "v1en": 0.625, "ck2": 0.875}
 
 
 class MeasureError(Exception):
@@ -161,6 +166,23 @@ def code_flips(data, windows, settle=LATCH_SETTLE):
     return sorted(flips, key=lambda flip: flip[2])
 
 
+def late_windows(data, windows):
+    """Phase edges that arrived before the step guard's window was fine, as (window, phase, time).
+
+    The bound holds from the step after the one that raised the window level, so the level is
+    read at the last time point before each rising phase edge.
+    """
+    time, level = data["time"], data["window"]
+    late = []
+    for name in PHASES:
+        for edge in crossings(time, data[name], windows["threshold"], rising=True):
+            before = int(np.searchsorted(time, edge, side="left")) - 1
+            if level[max(before, 0)] <= FINE_LEVEL[name]:
+                index = int(np.searchsorted(windows["starts"], edge, side="right")) - 1
+                late.append((index, name, float(edge)))
+    return sorted(late, key=lambda entry: entry[2])
+
+
 def integral(time, values, at):
     """Integral of the piecewise-linear waveform from time[0] to each time in at."""
     cumulative = np.concatenate(([0.0], np.cumsum(0.5 * np.diff(time) * (values[1:] + values[:-1]))))
@@ -184,40 +206,49 @@ def sinc3_kernel(ratio=DECIMATION):
     return np.convolve(np.convolve(box, box), box) / ratio ** 3
 
 
+def sinc3_filter(values, ratio=DECIMATION):
+    """sinc3 outputs at every clock whose whole support lies in the record, with their last clock."""
+    kernel = sinc3_kernel(ratio)
+    if len(values) < len(kernel):
+        return np.zeros(0), np.zeros(0, dtype=int)
+    filtered = np.convolve(values, kernel, mode="valid")
+    positions = np.arange(len(kernel) - 1, len(values))
+    return filtered, positions
+
+
 def sinc3_decimate(values, ratio=DECIMATION):
     """Outputs after every ratio inputs whose whole support lies in the record."""
-    kernel = sinc3_kernel(ratio)
-    filtered = np.convolve(values, kernel)[:len(values)]
-    positions = np.arange(ratio - 1, len(values), ratio)
-    positions = positions[positions >= len(kernel) - 1]
-    return filtered[positions], positions
+    filtered, positions = sinc3_filter(values, ratio)
+    kept = (positions + 1) % ratio == 0
+    return filtered[kept], positions[kept]
 
 
 # Figures
 
 def sinc3_tracks(data, ratio=DECIMATION, windows=None):
-    """Codes and window-averaged input per clock, and both after sinc3 decimation."""
+    """Codes and window-averaged input per clock, and both through sinc3 at every clock."""
     if windows is None:
         windows = code_windows(data)
     codes = windows["codes"].astype(float)
     reference = window_mean(data["time"], data["vin"], windows["starts"], windows["ends"]) / INPUT_V_PER_CU
-    decimated_codes, positions = sinc3_decimate(codes, ratio)
-    decimated_input, _ = sinc3_decimate(reference, ratio)
+    filtered_codes, positions = sinc3_filter(codes, ratio)
+    filtered_input, _ = sinc3_filter(reference, ratio)
     return {
         "codes": codes,
         "reference": reference,
-        "decimated_codes": decimated_codes,
-        "decimated_input": decimated_input,
+        "filtered_codes": filtered_codes,
+        "filtered_input": filtered_input,
         "positions": positions,
     }
 
 
 def track_error(data, ratio=DECIMATION, windows=None):
+    """Worst difference of the sinc3 outputs of code and input, taken at every clock."""
     tracks = sinc3_tracks(data, ratio, windows)
     positions = tracks["positions"]
     if len(positions) == 0:
         raise MeasureError(f"{len(tracks['codes'])} windows hold no whole sinc3 output")
-    difference = tracks["decimated_codes"] - tracks["decimated_input"]
+    difference = tracks["filtered_codes"] - tracks["filtered_input"]
     worst = int(np.argmax(np.abs(difference)))
     return {
         "track_error_pct": 100.0 * abs(difference[worst]) / FS_CU,
@@ -258,14 +289,25 @@ def dc_figures(data, dc_input, count=DC_WINDOWS, clocks=DC_CLOCKS, windows=None)
     }
 
 
-def report_flips(flips, name, limit=5):
-    """Print the flip count as a figure and the first flips to stderr; True when the run is void."""
+def solver_faults(data, windows):
+    return {"flips": code_flips(data, windows), "late": late_windows(data, windows)}
+
+
+def report_void(faults, name, limit=5):
+    """Print the counts of flips and late windows as figures, the first of each to stderr; True when the run is void."""
+    flips, late = faults["flips"], faults["late"]
     print(f"code_flips = {len(flips)}")
+    print(f"late_windows = {len(late)}")
     for window, bit, time in flips[:limit]:
         print(f"{name}: {bit} changed at {time * 1e6:.4f} us inside DAC window {window}", file=sys.stderr)
+    for window, phase, time in late[:limit]:
+        print(f"{name}: {phase} rose at {time * 1e6:.4f} us (DAC window {window}) before its step window was fine",
+              file=sys.stderr)
     if flips:
         print(f"{name}: {len(flips)} latched bit change(s) inside their DAC windows, run void", file=sys.stderr)
-    return bool(flips)
+    if late:
+        print(f"{name}: {len(late)} phase edge(s) before a fine step window, run void", file=sys.stderr)
+    return bool(flips or late)
 
 
 def recovery(data, span=8, tolerance=1.0, windows=None):

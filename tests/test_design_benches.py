@@ -91,8 +91,22 @@ def test_solver_differences(tmp_path, changed):
     assert found["running_difference_cu"] == (0 if not changed else max(
         abs(2 * sum(solver_codes()[window] for window in changed[:k + 1])) for k in range(len(changed))))
     assert found["windows"] == 30
+    assert found["late_windows_production"] == 0 and found["late_windows_fine"] == 0
     assert found["time_production_s"] == pytest.approx(151.2)
     assert found["time_fine_s"] == pytest.approx(902.7)
+
+
+def test_solver_counts_late_windows(tmp_path):
+    print("production run with CK1 late in window 12")
+    codes = solver_codes()
+    write_run(tmp_path / "solver_40n", [split_code(code) for code in codes], late=(12, "ck1"))
+    write_run(tmp_path / "solver_1n", [split_code(code) for code in codes])
+    (tmp_path / "run.log").write_text("Transient analysis time = 151.2\nTransient analysis time = 902.7\n")
+    result = run_post("solver_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["late_windows_production"] == 1 and found["late_windows_fine"] == 0
+    assert found["code_differences"] == 0
 
 
 def test_solver_short_run_fails(tmp_path):
