@@ -2,17 +2,22 @@
 .include $ROOT/benches/modulator_drive.inc
 .param amplitude={0.9*pow(10,-0.15)}
 
+* Trough 51 clocks in: the first whole sinc3 output of the codes that follow the release after
+* the third fall is centred there, and 222 windows then reach the crest
+.param trough={51*ts}
+.param phase={270-360*1k*trough}
+
 * 1 kHz at -3 dBFS around 0.45 V, 100 Ohm a side
-vinp inpsrc 0 sin(0.45 {amplitude/2} 1k)
-vinn innsrc 0 sin(0.45 {-amplitude/2} 1k)
+vinp inpsrc 0 sin(0.45 {amplitude/2} 1k 0 0 {phase})
+vinn innsrc 0 sin(0.45 {-amplitude/2} 1k 0 0 {phase})
 rinp inpsrc inp 100
 rinn innsrc inn 100
 
 .control
 set num_threads=1
 option klu
-save v(clk) v(rst_n) v(inp) v(inn) v(hi) v(lo) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) i(vdd) i(vref)
-tran 5n 1011.7u 0 40n
+save v(clk) v(rst_n) v(inp) v(inn) v(hi) v(lo) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) i(vdd) i(vref) v(xguard.window) v(xdut.xquant.eld) v(xdut.xquant.ck1) v(xdut.xquant.xtiming.v1en) v(xdut.ck2)
+tran 5n 883u 0 40n
 let clk = v(clk)
 let rst_n = v(rst_n)
 let vin = v(inp) - v(inn)
@@ -27,8 +32,13 @@ let t5 = v(t5)
 let t6 = v(t6)
 let ivdd = -i(vdd)
 let ivref = -i(vref)
+let window = v(xguard.window)
+let eld = v(xdut.xquant.eld)
+let ck1 = v(xdut.xquant.ck1)
+let v1en = v(xdut.xquant.xtiming.v1en)
+let ck2 = v(xdut.ck2)
 set wr_singlescale
 set wr_vecnames
-wrdata sine.dat clk rst_n vin hi lo t0 t1 t2 t3 t4 t5 t6 ivdd ivref
+wrdata sine.dat clk rst_n vin hi lo t0 t1 t2 t3 t4 t5 t6 ivdd ivref window eld ck1 v1en ck2
 .endc
 .end

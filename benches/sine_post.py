@@ -9,8 +9,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import measure  # noqa: E402
 
-# The bench's 256 clocks from reset give five or six whole sinc3 outputs
-MIN_OUTPUTS = 5
+# From the trough to the crest of the tone, a sinc3 output at every clock
+MIN_OUTPUTS = 129
 
 
 def main(argv=None):
@@ -34,13 +34,13 @@ def main(argv=None):
         if result["track_outputs"] < MIN_OUTPUTS:
             raise measure.MeasureError(f"{result['clocks']} clocks give {result['track_outputs']} "
                                        f"sinc3 outputs, {MIN_OUTPUTS} needed")
-        flips = measure.code_flips(data, windows)
+        faults = measure.solver_faults(data, windows)
     except measure.MeasureError as error:
         print(f"sine_post: {error}", file=sys.stderr)
         return 1
 
-    # Void a run whose DAC saw a code change inside its window
-    if measure.report_flips(flips, "sine_post"):
+    # Void a run with a code change inside its window or a late step window
+    if measure.report_void(faults, "sine_post"):
         return 1
 
     print(f"sine_post: worst output ends at clock {result['worst_window']}, "

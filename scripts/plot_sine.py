@@ -30,23 +30,23 @@ def main(argv=None):
         print(f"plot_sine: {error}", file=sys.stderr)
         return 1
     codes, reference = tracks["codes"], tracks["reference"]
-    decimated_codes, decimated_input = tracks["decimated_codes"], tracks["decimated_input"]
+    filtered_codes, filtered_input = tracks["filtered_codes"], tracks["filtered_input"]
     positions = tracks["positions"]
     clocks = np.arange(len(codes))
 
     # Place each sinc3 output at the centre of its kernel
     centres = positions - 1.5 * (measure.DECIMATION - 1)
 
-    # Draw codes, input and decimated outputs
+    # Draw codes, input and sinc3 outputs
     figure, axes = plt.subplots(2, 1, figsize=(7, 5), sharex=True, gridspec_kw={"height_ratios": [3, 1]})
     axes[0].step(clocks, codes, where="post", lw=0.8, color="0.6", label="code c")
     axes[0].plot(clocks, reference, lw=1.2, color="C0", label="input, window mean")
-    axes[0].plot(centres, decimated_codes, "o", color="C3", label="sinc3/32 of c, at its kernel centre")
+    axes[0].plot(centres, filtered_codes, color="C3", label="sinc3/32 of c, at its kernel centre")
     axes[0].set_ylabel("cu")
     axes[0].set_ylim(-16, 16)
     axes[0].legend(loc="lower left", fontsize=8)
     axes[0].set_title(args.title, fontsize=10)
-    axes[1].plot(centres, 100 * (decimated_codes - decimated_input) / measure.FS_CU, "o-", color="C3")
+    axes[1].plot(centres, 100 * (filtered_codes - filtered_input) / measure.FS_CU, color="C3")
     axes[1].axhline(1, color="0.5", ls=":")
     axes[1].axhline(-1, color="0.5", ls=":")
     axes[1].set_ylabel("error, % FS")

@@ -21,6 +21,8 @@ RELEASE_EDGE = 2
 FIRST_EDGE = RELEASE_EDGE + 1
 TAIL = 0.3
 RESET_CODE = (0, -1)
+PHASE_DELAYS = {"eld": 43e-9, "ck1": 128e-9, "v1en": 213e-9, "ck2": 472e-9}
+GUARD_LEAD = 5e-9
 FIGURE = re.compile(r"^\s*\w+\s*=\s*[-+0-9.]", re.MULTILINE)
 
 
@@ -61,11 +63,12 @@ def piecewise(points, initial):
 
 
 def write_run(path, pairs, vin=None, ivdd=None, ivref=None, vdd=1.8, release_offset=0.0,
-              partial=(1, 7), drop=None, seed=7, flip=None):
+              partial=(1, 7), drop=None, seed=7, flip=None, late=None):
     """Write a wrdata file whose DAC window n holds the (V1, V2) pair pairs[n].
 
     flip = (window, bit, delay) toggles that bit delay seconds after the window opens and holds
     the wrong level until the next fall, as a solver artefact in a latch would.
+    late = (window, phase) raises the step guard's level for that phase edge only after the edge.
     """
     count = len(pairs)
     end = (FIRST_EDGE + count + TAIL) * PERIOD
@@ -80,6 +83,10 @@ def write_run(path, pairs, vin=None, ivdd=None, ivref=None, vdd=1.8, release_off
         for centre in (k * PERIOD, (k + 0.5) * PERIOD, k * PERIOD + LATCH_DELAY):
             grid.append(centre + np.array([-EDGE / 2, 0.0, EDGE / 2]))
         grid.append(k * PERIOD + PERIOD / 4 + np.linspace(-10e-9, 10e-9, 41))
+        for delay in PHASE_DELAYS.values():
+            centre = (k + 0.5) * PERIOD + delay
+            grid.append(centre + np.array([-GUARD_LEAD - 1e-9, -GUARD_LEAD, -EDGE / 2, 0.0, EDGE / 2,
+                                           GUARD_LEAD, GUARD_LEAD + 1e-9]))
     grid.append(RELEASE_EDGE * PERIOD + release_offset + np.array([-EDGE / 2, EDGE / 2]))
     if flip:
         grid.append(window_edges(count)[flip[0]] + flip[2] + np.array([-EDGE / 2, 0.0, EDGE / 2]))
@@ -114,6 +121,23 @@ def write_run(path, pairs, vin=None, ivdd=None, ivref=None, vdd=1.8, release_off
                 before = vdd - before
             points += ramp_points(start, before, after)
         columns[name] = np.interp(time, *piecewise(points, values[0]))
+
+    # Phases rise after each CLK rise and fall with CLK; the guard's level is fine around each rise
+    window_points = []
+    for name, delay in PHASE_DELAYS.items():
+        points = []
+        for k in range(1, clocks + 1):
+            rise = (k - 0.5) * PERIOD + delay
+            points += ramp_points(rise, 0.0, vdd) + ramp_points(k * PERIOD, vdd, 0.0)
+            fine = 1.0 if name in ("ck1", "ck2") else 0.75
+            opens = rise + GUARD_LEAD if late == (k - 1 - FIRST_EDGE, name) else rise - GUARD_LEAD
+            window_points.append((opens, fine, rise + GUARD_LEAD))
+        columns[name] = np.interp(time, *piecewise(points, 0.0))
+    level = np.zeros_like(time)
+    for opens, fine, shuts in window_points:
+        level = np.maximum(level, np.interp(time, [opens - 1e-9, opens, shuts, shuts + 1e-9], [0.0, fine, fine, 0.0],
+                                            left=0.0, right=0.0))
+    columns["window"] = level
 
     columns["vin"] = vin(time) if vin else np.zeros_like(time)
     columns["ivdd"] = ivdd(time) if ivdd else np.full_like(time, 10e-6)
@@ -174,15 +198,13 @@ def sine_window_means(count):
 
 
 def cic3(values, ratio=32):
-    """sinc3 by cascaded integrators and combs, one output after every ratio inputs."""
+    """sinc3 at every clock by cascaded integrators and combs, from the first whole output."""
     stage = np.asarray(values, dtype=float)
     for _ in range(3):
         stage = np.cumsum(stage)
-    decimated = stage[ratio - 1::ratio]
     for _ in range(3):
-        decimated = np.diff(np.concatenate(([0.0], decimated)))
-    decimated /= ratio ** 3
-    return decimated[2:]
+        stage = stage - np.concatenate((np.zeros(ratio), stage[:-ratio]))
+    return stage[3 * (ratio - 1):] / ratio ** 3
 
 
 def sine_pairs(shift):
@@ -228,6 +250,14 @@ def test_sinc3_kernel():
     assert kernel.sum() == pytest.approx(1.0, abs=1e-12)
     _, positions = measure.sinc3_decimate(np.zeros(256))
     assert list(positions) == [95, 127, 159, 191, 223, 255]
+    _, positions = measure.sinc3_filter(np.zeros(256))
+    assert positions[0] == 93 and positions[-1] == 255 and len(positions) == 163
+    assert len(measure.sinc3_filter(np.zeros(93))[1]) == 0
+
+    print("a unit step reaches the sinc3 output whole after 94 clocks")
+    filtered, positions = measure.sinc3_filter(np.concatenate((np.zeros(100), np.ones(100))))
+    assert filtered[positions == 193][0] == pytest.approx(1.0, abs=1e-12)
+    assert filtered[positions == 99][0] == pytest.approx(0.0, abs=1e-12)
 
 
 @pytest.mark.parametrize("shift", [0, -1, 1])
@@ -240,7 +270,7 @@ def test_sine_tracking(tmp_path, shift):
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
     assert found["clocks"] == SINE_WINDOWS
-    assert found["track_outputs"] == 6
+    assert found["track_outputs"] == SINE_WINDOWS - 93
 
     # Reference from the exact window means through an independent CIC
     difference = cic3(codes - means)
@@ -354,7 +384,7 @@ def test_flip_voids_dc_run(tmp_path, window, bit, delay, level):
     result = run_post("dc_post.py", tmp_path, 0.0)
     print(result.stdout, result.stderr)
     assert result.returncode != 0
-    assert figures(result.stdout) == {"code_flips": 1.0}
+    assert figures(result.stdout) == {"code_flips": 1.0, "late_windows": 0.0}
     assert f"{bit} changed" in result.stderr
 
     print("the same record without the flip")
@@ -383,7 +413,52 @@ def test_flip_voids_sine_run(tmp_path):
     write_run(tmp_path / "sine.dat", pairs, vin=sine, flip=(200, "t6", 0.5 * PERIOD))
     result = run_post("sine_post.py", tmp_path)
     assert result.returncode != 0
-    assert figures(result.stdout) == {"code_flips": 1.0}
+    assert figures(result.stdout) == {"code_flips": 1.0, "late_windows": 0.0}
+
+
+# Phase edges that arrive before the step guard's window is fine
+
+@pytest.mark.parametrize("window, phase", [(50, "ck2"), (70, "eld"), (41, "ck1"), (90, "v1en")])
+def test_late_window_voids_dc_run(tmp_path, window, phase):
+    print(f"{phase} rises before its fine window in DAC window {window}")
+    write_run(tmp_path / "dc.dat", dc_pairs(), late=(window, phase))
+    result = run_post("dc_post.py", tmp_path, 0.0)
+    print(result.stdout, result.stderr)
+    assert result.returncode != 0
+    assert figures(result.stdout) == {"code_flips": 0.0, "late_windows": 1.0}
+    assert f"{phase} rose" in result.stderr
+    assert f"(DAC window {window})" in result.stderr
+
+    print("the same record with every window fine in time")
+    write_run(tmp_path / "dc.dat", dc_pairs())
+    result = run_post("dc_post.py", tmp_path, 0.0)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["late_windows"] == 0
+
+
+@pytest.mark.parametrize("phase, level, late", [
+    ("eld", 0.75, 0), ("eld", 0.5, 1), ("ck2", 1.0, 0), ("ck2", 0.75, 1),
+])
+def test_late_window_levels(phase, level, late):
+    print(f"{phase} edge with the guard at level {level}")
+    time = np.array([0.0, 1e-6, 2e-6, 2.001e-6, 3e-6])
+    edge = np.array([0.0, 0.0, 0.0, 1.8, 1.8])
+    data = {"time": time, "window": np.array([0.0, 0.0, level, level, 0.0])}
+    for name in measure.PHASES:
+        data[name] = edge if name == phase else np.zeros_like(time)
+    windows = {"starts": np.array([0.0]), "threshold": 0.9}
+    found = measure.late_windows(data, windows)
+    assert len(found) == late
+    if late:
+        assert found[0][:2] == (0, phase)
+
+
+def test_late_window_sine_run(tmp_path):
+    print("sine run with CK2 late in window 120")
+    write_run(tmp_path / "sine.dat", sine_pairs(0)[0], vin=sine, late=(120, "ck2"))
+    result = run_post("sine_post.py", tmp_path)
+    assert result.returncode != 0
+    assert figures(result.stdout) == {"code_flips": 0.0, "late_windows": 1.0}
 
 
 def test_dc_rejects_negative_supply_current(tmp_path):
