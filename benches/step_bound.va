@@ -8,7 +8,7 @@ module step_bound(w);
     parameter real sequence = 10e-9 from (0:inf);
     parameter real coarse = 5e-9 from (0:inf);
     parameter real logic = 1e-9 from (0:inf);
-    parameter real decision = 0.5e-9 from (0:inf);
+    parameter real decision = 0.2e-9 from (0:inf);
 
     // Levels 0.25, 0.5, 0.75 and 1; the device draws no current
     analog begin

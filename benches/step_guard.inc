@@ -18,7 +18,7 @@
 * inverter (DBELD, DBCK1, DBV1EN, DBCK2), whose output falls over some 10 ns just before its
 * phase rises. A coarse window (5 ns) opens when that output falls below 90% of the supply,
 * so that its fall is seen in time. Below 55%, some 3 ns before the phase rises, the window
-* turns fine: 0.5 ns for the comparator clocks CK1 and CK2, as the decision testbench requires,
+* turns fine: 0.2 ns for the comparator clocks CK1 and CK2, as the decision testbench requires,
 * and 1 ns for the logic edges ELD and V1EN. A window shuts 1.5 ns after its phase has risen
 * (ELD; V1EN with the neutral gate V1ENB of C_V1 fallen, so that the break-before-make
 * handshake is inside) or after every comparator on it holds a latch separation of 60% of the
@@ -69,7 +69,7 @@ bwindow window 0 v=max(max(max(v(level_eld),v(level_pre)),max(v(level_v1),v(leve
 
 * step bound from the window level
 nbound window guard_bound
-.model guard_bound step_bound sequence=10n coarse=5n logic=1n decision=0.5n
+.model guard_bound step_bound sequence=10n coarse=5n logic=1n decision=0.2n
 .ends step_guard
 
 * Truncation-error factor of the production settings, chosen against the 1 ns reference

@@ -107,14 +107,14 @@ def test_idle_withheld_when_truncated():
 def test_step_guard_window():
     figures = run_deck("step_guard_window.sp")
     assert figures["coarse_step_ns"] <= 5.0
-    assert figures["fine_step_ns"] <= 0.51
+    assert figures["fine_step_ns"] <= 0.201
     assert figures["after_step_ns"] == pytest.approx(10.0, abs=0.01)
 
 
 def test_step_guard_stays_open_without_decision():
     figures = run_deck("step_guard_undecided.sp")
-    assert figures["fine_step_ns"] <= 0.51
-    assert figures["after_step_ns"] <= 0.51
+    assert figures["fine_step_ns"] <= 0.201
+    assert figures["after_step_ns"] <= 0.201
 
 
 def test_step_guard_sequence_window():
