@@ -33,7 +33,7 @@ ci: all test signoff
 
 # Whole modulator at tt, code by code
 typ: all
-	signoff sim signoff/nap_sturdy.toml sine --corner tt --out build/signoff/typ
+	signoff sim benches/design.toml sine --corner tt --out build/signoff/typ
 	python3 scripts/measure.py codes build/signoff/typ/spec/sine/tt/sine.dat
 
 # Crossed corners, each block's shortest testbench once; signoff sim takes no single
