@@ -31,7 +31,7 @@ The plan was reviewed before any circuit was designed. The reviewers worked conc
      - c[n] follows the input at (n+1) Ts, the centre of its DAC pulse. A reference sampled on the CLK rise is one clock out of step and reads about 0.8% FS at 1 kHz, about 1.2% FS with the DC terms.
      - serious
      - The reference is sinc3/32 of the input averaged over each DAC pulse window.
-     - known-answer tests of the sine measurement: aligned it reads 0.0015% FS, shifted by one clock either way 0.75% FS (the sinc3 filter passes 0.925 of a 1 kHz sine, so the unfiltered 0.87% shrinks); ``function_typ`` and ``function_corners``
+     - known-answer tests of the sine measurement, with the sinc3 outputs taken at every clock: aligned it reads 0.002% FS, shifted by one clock either way 0.80% FS (the sinc3 filter passes 0.925 of a 1 kHz sine, so the unfiltered 0.87% shrinks); ``function_typ`` and ``function_corners``
    * - R5
      - The model sees 0.61 to 1.55 of nominal RC. An NTF with a peak of 2.0 reaches 15.7 at 0.63, and a pure (1 - z^-1)^2 NTF is unstable below 0.71.
      - serious
@@ -55,7 +55,7 @@ The plan was reviewed before any circuit was designed. The reviewers worked conc
    * - R9
      - About 1,200 MOSFETs at about 5 s per clock need 420 core-minutes for the sign-off run and 33 minutes for one sine run at ss_cold.
      - blocking
-     - The per-clock cost was measured first and is recorded in the README. The dc testbench serves dc_code, power and model_agreement from the same runs, and the sine runs 256 clocks from reset.
+     - The per-clock cost was measured first and is recorded in the README. The dc testbench serves dc_code, power and model_agreement from the same runs, and the sine runs 222 DAC windows from reset (R41).
      - run times in the README; CI time
    * - R10
      - Kind models runs no DRC, LVS or extraction, so the drawn core would never be checked.
@@ -142,3 +142,38 @@ The landed circuits were read device by device, and short block testbenches and 
      - serious
      - Only the nodes that are read are saved, and the solver bound is placed only where decisions need it. The step guard, a 40 ns bound and the KLU matrix solver bring a clock to about 800 time points. The target is still missed: a clock takes about 24 s with other runs sharing the machine, the longest sign-off run (dc at ss_cold) 69 minutes and CI 83 minutes.
      - time per clock in the README; attempts recorded; ``speed`` in ``signoff/pending``
+
+Review of the corners, core, model and decimator landings
+---------------------------------------------------------
+
+The landed circuits, testbenches, model, decimator and flow were read, short testbenches and the model were run at tt and ss_cold, the planted faults were applied to copies, and whole-modulator dc runs were made at inputs and corners that the sign-off had not run. The findings that the solver and the sine run concern are listed here, each with the case as it was measured.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R30
+     - The function rows, met in the first sign-off, had left it with the sine testbench, because a clock cost 17 to 40 s (814 time points, 60% of them in the step guard's windows, where every breakpoint cut the next step to a tenth and the order to one, and the XSPICE oscillator forced trtol to 1).
+     - blocking
+     - The guard's oscillator and bridge were replaced by a Verilog-A device that bounds the step from the window level with ``$bound_step`` (``benches/step_bound.va``, compiled by OpenVAF in ``make``). It sets no breakpoint and is no XSPICE device, so trtol is set by the testbench (2). The decisions need 0.2 ns steps with it, so a clock still takes about 570 time points at tt and 740 at ss_cold, and the sine testbench is not back in the sign-off yet: the function rows stand in ``signoff/pending``.
+     - the ``decision`` testbench at three corners and the ``solver`` testbench (``doc/solver_settings.md``); time per clock in the README. Open: ``function_typ`` and ``function_corners``
+   * - R33
+     - core_stf2 ran its ten samples at tt only, because its locked row named no corners.
+     - serious
+     - The locked row names tt, ss_cold and ff_hot.
+     - ``core_stf2``
+   * - R41
+     - A sine run at ss_cold cost about 40 s a clock, so 259 clocks took 100 to 137 minutes, and a release at the trough compared only from 66 to 249 degrees past it, because the first sinc3 output is centred 47 clocks in.
+     - serious
+     - The tone's trough falls 47 clocks after the first DAC window, so 222 windows compare from the trough to the crest, and the track error is taken at every clock (129 sinc3 outputs) in place of every 32nd. The sign-off runs one job a core. The sign-off starts its runs in the order of its rows, so the sine runs cannot be started first.
+     - known-answer tests of the sine measurement (a shift of one clock either way still fails); CI time in the README. Open: ``function_typ`` and ``function_corners``
+   * - R43
+     - A bound takes effect only from the step after the guard sees an inverter fall, so one 10 ns step could pass a CK2 edge, and a fast decision would then regenerate inside one step. The loop returns such an error on the next clock, so the code comparison, the window check and the decision testbench all miss it.
+     - serious
+     - Every whole-modulator run records the guard's window level and the four phases, counts the phase edges (ELD, CK1, V1EN, CK2) whose last time point before the edge was not yet at the fine level, prints ``late_windows`` and is void when it is not zero.
+     - known-answer tests of the late-window count (each phase, a level just below and at the fine level); ``late_windows`` of every dc, sine, overload and solver run

@@ -15,18 +15,18 @@ nap-sturdy is a microwatt delta-sigma ADC core for rail and current-sense teleme
 
 ## Results
 
-The figures below come from the `signoff run` of a fresh-clone `.ci/run` on commit f57091e, whose circuits, model, decimator and solver settings are those of this release (the later commits change documents and design-time testbenches only). Each gives the worst case over the corners, inputs, RC scales and mismatch samples of its row. The residue array and comp_pre are simulated from their extracted layouts, every other block from its schematic (transistor level, estimated wire loads). The datasheet, `doc/datasheet.md`, gives every row with its margin, and the power and noise of each block.
+The figures below come from the `signoff run` of a fresh-clone `.ci/run` on commit 54fe741, whose circuits, model, decimator and solver settings are those of this release (the later commits change documents only). Each gives the worst case over the corners, inputs, RC scales and mismatch samples of its row. The residue array and comp_pre are simulated from their extracted layouts, every other block from its schematic (transistor level, estimated wire loads). The datasheet, `doc/datasheet.md`, gives every row with its margin, and the power and noise of each block.
 
 | row | limit | result | where | state |
 |---|---|---|---|---|
 | stf2_error, extracted array and comp_pre, ten mismatch samples | 2% | 0.24% | ss_cold, sample 5 | met |
-| dc_code, DC code error after 100 clocks from reset | 1% FS | 0.10% FS (0.00% FS in the other eight runs, no latched bit changed inside its window) | ff_hot, -0.7 of half FS | met |
+| dc_code, DC code error after 100 clocks from reset | 1% FS | 0.10% FS (the same at ff_hot and -0.7, 0.00% FS in the other seven runs, no latched bit changed inside its window and no late step window) | ss_cold, -0.7 of half FS | met |
 | power, analog with reference current | 40 uW | 24.56 uW (24.46 to 24.56 over the three inputs) | tt, 1.8 V, 27 C, +0.7 of half FS | met |
 | power_stretch | 25 uW | 24.56 uW | tt | stretch, met |
 | noise, input-referred 10 Hz to 2 kHz, .noise estimate | 70 uVrms | 15.0 uVrms | ss_cold process and supply, 27 C | met |
 | sndr, model at -3 dBFS and 1 kHz, RC x 0.8 to 1.2, three mismatch samples | 68 dB | 68.83 dB (68.8 to 87.1 over the 27 runs) | ss_cold, RC x 1.2, sample 3 | met |
 | sndr_stretch | 74 dB | 68.83 dB | ss_cold, RC x 1.2, sample 3 | stretch, missed |
-| model_agreement, model against transistors on the dc_code runs | 0.5% FS | 0.10% FS (0.00% FS in the other eight runs) | ff_hot, -0.7 of half FS | met |
+| model_agreement, model against transistors on the dc_code runs | 0.5% FS | 0.10% FS (the same at ff_hot and -0.7, 0.00% FS in the other seven runs) | ss_cold, -0.7 of half FS | met |
 | stability_ota1, phase margin | 45 deg | 75.4 deg | ff_hot | met |
 | stability_ota2 | 45 deg | 55.6 deg | ff_hot | met |
 | stability_cm1, Tian probe in the CMFB path | 45 deg | 61.3 deg | ss_cold | met |
@@ -38,7 +38,7 @@ The figures below come from the `signoff run` of a fresh-clone `.ci/run` on comm
 | flow setup slack, slow and fast, 5% derate | 0 ns | 3870.0 and 3882.3 ns | | met |
 | flow hold slack, slow and fast, 5% derate | 0 ns | 0.118 and 0.091 ns | | met |
 | decision_margin (project row), last decision to a 45% duty CLK fall | 0.5 us | 1.106 us | ss_cold | met |
-| function_typ, function_corners | 1% FS | not measured in the sign-off, whose time the 259-clock sine run does not fit; 0.15% FS at tt in a design run outside it (`make typ` on commit 7653264, schematic with the extracted array and comp_pre, same circuits), not run at ss_cold and ff_hot | tt | open |
+| function_typ, function_corners | 1% FS | not measured in the sign-off, whose time the sine run does not fit yet (about an hour of one core at tt and 75 minutes at ss_cold, estimated from the time points a clock); 0.15% FS at tt in a design run outside it with the former solver settings and the 259-clock sine (`make typ` on commit 7653264, schematic with the extracted array and comp_pre, same circuits), not run at ss_cold and ff_hot | tt | open |
 
 In that run the inverted CMFB sense in OTA1 fails stability_cm1 and the comb stage off by one fails logic_bench, as they must. The third planted fault, a DAC element with its ground-side Ru drawn 301 um long instead of 3010 um, is not caught cleanly. It brings sndr down to 10.6 to 35.8 dB in 15 of its 27 runs, but in the other 12 the block simulations cannot hold the loop filter's operating point for the noise estimate, and the model testbench stops without a figure. The sign-off counts that as a crash, so the fault stands in `signoff/pending`.
 
@@ -50,9 +50,9 @@ After 50 clocks at 1.2 of half FS, the input steps to 0.5 of half FS, and the co
 
 OTA1's own input noise is 6.98 uVrms at worst (its own flicker and thermal limits are 25 and 2 uVrms), and the poly resistors' .noise output is within 0.003% of 4kTR. Noise is a `.noise` estimate of the loop filter with the DACs quiescent, because ngspice has no periodic noise analysis and its devices are silent in transient. Every row of the specification that is not met yet is listed, with its reason, in `signoff/pending`.
 
-The drawn core has its own configuration, `signoff/core.toml`, which checks DRC, LVS and extraction of residue_array and comp_pre and runs the core testbench on the extracted netlists. Its row core_stf2 reads 0.61% at worst of ten samples at tt in that run, and its planted fault (an open array unit) fails LVS as it must. The same testbench over tt, ss_cold and ff_hot with ten samples each (`signoff sim signoff/core.toml core --samples 10`) reads 0.68% at worst, at ff_hot. The extracted wiring adds about 58 fF to each top plate.
+The drawn core has its own configuration, `signoff/core.toml`, which checks DRC, LVS and extraction of residue_array and comp_pre and runs the core testbench on the extracted netlists. Its row core_stf2 reads 0.68% at worst of ten samples at each of tt, ss_cold and ff_hot in that run (ff_hot, sample 4), and its planted fault (an open array unit) fails LVS as it must. The extracted wiring adds about 58 fF to each top plate.
 
-Each whole-modulator run is void when any latched bit (HI, LO, T0 to T6) crosses its logic threshold later than 20 ns after the CLK fall that opens its DAC window. The dc and sine measurements then print only `code_flips` and fail. The production solver settings (trapezoidal integration, a 40 ns bound, the KLU matrix solver, and a step guard that follows the quantizer's own phases, with steps below 10 ns while the phases run and breakpoints every 0.5 to 1 ns over each comparator decision and phase edge) and their checks against a fine step are in `doc/solver_settings.md`, and the crossed corners are in `doc/corners.md`.
+Each whole-modulator run is void when any latched bit (HI, LO, T0 to T6) crosses its logic threshold later than 20 ns after the CLK fall that opens its DAC window, or when a phase edge (ELD, CK1, V1EN, CK2) arrives before the solver's step guard has turned fine. The dc and sine measurements then print only `code_flips` and `late_windows` and fail. The production solver settings (trapezoidal integration, trtol 2, a 40 ns bound, the KLU matrix solver, and a step guard that follows the quantizer's own phases and bounds the step through a Verilog-A `$bound_step` device, at 10 ns while the phases run, 1 ns over each logic edge and 0.2 ns over each comparator decision) and their checks against a fine step are in `doc/solver_settings.md`, and the crossed corners are in `doc/corners.md`.
 
 ## Getting started
 
@@ -68,7 +68,7 @@ It installs what the build needs (libopenblas-dev, and numpy, scipy, pytest and 
 |---|---|
 | `make typ` | the sine testbench (whole modulator, 1 kHz at -3 dBFS) at tt, with V1, V2 and the combined code printed clock by clock |
 | `make core` | draws residue_array and comp_pre into `build/layout` |
-| `make solver` | 30 clocks of dc at the production solver settings and at a 1 ns step, code by code |
+| `make solver` | 30 clocks of dc at the production solver settings and at a 1 ns step, code by code, at tt, ss_cold and ff_hot and at -0.7, 0 and +0.7 of half FS |
 | `make corners` | each block's shortest testbench at the eight crossed corners |
 | `make mc` | dc at the three inputs with five fixed seeds at tt, ss_cold and ff_hot |
 | `make overload` | 50 clocks at 1.2 of half FS, then 80 at 0.5, and the clocks until the code settles |
@@ -76,7 +76,7 @@ It installs what the build needs (libopenblas-dev, and numpy, scipy, pytest and 
 | `make logic` | the decimator against its reference under Verilator and Icarus, and the reset test |
 | `make flow` | the decimator through the stock OpenROAD flow on sky130hd, with the slacks at the slow and fast corners |
 
-The design-time targets use `benches/design.toml`, which adds the crossed corners and the design-time testbenches to the sign-off configuration. Their runs are long (about 25 s a whole-modulator clock with the machine shared), and the sign-off does not repeat them.
+The design-time targets use `benches/design.toml`, which adds the crossed corners and the design-time testbenches to the sign-off configuration. Their runs are long (about 20 s a whole-modulator clock at tt with the machine shared), and the sign-off does not repeat them.
 
 ## Ports
 
@@ -123,14 +123,14 @@ Design failures met on the way, with their causes and fixes, are in `doc/design_
 
 ## Simulation cost
 
-The whole modulator has 723 MOSFETs and 4471 circuit equations. With the production solver settings a clock takes about 800 time points (82 752 for the 103 clocks of the dc run at tt and +0.7 of half FS), most of them in the comparator decisions and the quantizer's logic edges (see `doc/solver_settings.md`). In the fresh-clone `signoff run` on commit 7653264, with up to twelve sign-off runs and four to six design-time simulations sharing the eight cores, each dc run took 53 to 69 minutes and the whole `.ci/run` 83 minutes. On commit f57091e, which adds the model (27 runs of about 1.5 minutes, each with its block simulations), the decimator's testbenches and flow, and their faults, the sign-off's rows took 88 minutes and the whole `.ci/run` 103 minutes, with two design-time simulations sharing the machine. Fourteen clocks at tt took 342 s with eight other simulations on the machine (24 s a clock). This misses the target of 3 s a clock and 20 minutes for the longest run, and each attempt is in `doc/attempts/speed.md`. The sine run of 259 clocks at tt took 116 minutes with the machine shared (207 922 time points), so the sine testbench runs outside the sign-off (`make typ`) and the function rows stand in `signoff/pending`.
+The whole modulator has 723 MOSFETs and 4471 circuit equations. With the production solver settings a clock takes about 570 time points at tt, 740 at ss_cold and 535 at ff_hot (34 clocks of the solver testbench on commit 07f2be9), against about 800 at tt with the former XSPICE guard. About 90 of them at tt and 180 at ss_cold go into the 0.2 ns steps over the comparator decisions (see `doc/solver_settings.md`). In the fresh-clone `.ci/run` on commit 54fe741, with four design-time simulations sharing the eight cores for its first 90 minutes, each dc run took 35 minutes at tt and ff_hot and 45 minutes at ss_cold (about 20 s a clock at tt), the sign-off of the core 2.4 minutes, that of the modulator 97.5 minutes (80 for its rows, 17 for its planted faults) and the whole `.ci/run` 103 minutes, with 428 processor-minutes in all. This misses the target of 3 s a clock, 20 minutes for the longest run and 90 minutes for the whole `.ci/run`, and each attempt is in `doc/attempts/speed.md`. The sine run of 222 windows would take about an hour of one core at tt and 75 minutes at ss_cold, and the sign-off starts its runs in the order of its rows, so the sine runs would start after the dc runs and the whole `.ci/run` would pass 120 minutes. The sine testbench therefore still runs outside the sign-off (`make typ`), and the function rows stand in `signoff/pending`.
 
 ## Testbenches
 
 | bench | what it runs | figures |
 |---|---|---|
-| dc | whole modulator from reset, DC input, 100 clocks | code_error_pct, analog_uw, mean_v1, mean_v2, mean_c, code_flips |
-| sine (design) | whole modulator from reset, 1 kHz at -3 dBFS, 256 clocks | track_error_pct, code_flips |
+| dc | whole modulator from reset, DC input, 100 clocks | code_error_pct, analog_uw, mean_v1, mean_v2, mean_c, code_flips, late_windows |
+| sine (design) | whole modulator from reset, 1 kHz at -3 dBFS, 222 DAC windows from the trough to the crest of the tone | track_error_pct at every clock, code_flips, late_windows |
 | stf2 | quantizer, array and flash, y driven by OTA2 with R2, C2 and Rz, residue steps against the ladder | gain_error_pct |
 | noise | .noise of the loop filter, DACs quiescent | input_uvrms, ota1_input_uvrms, ru_noise_ratio |
 | stability | loop gain of both integrators and both common-mode loops (Tian probes in the CMFB sense paths), VCM from the ladder, at balance and +-0.25 V a side | pm_ota1_deg, pm_ota2_deg, pm_cm1_deg, pm_cm2_deg, ota1_offset_mv, ota1_a0_db |
@@ -139,7 +139,7 @@ The whole modulator has 723 MOSFETs and 4471 circuit equations. With the product
 | core (signoff/core.toml) | the drawn array and both comp_pre alone, phases from the testbench, against an exact ladder | stf2_error_pct |
 | decision (design) | one comp_pre and one comp_sa at +-10 uV, +-100 uV and +-1 mV, production settings against a 50 ps step | decision_mismatches, decision_slowest_ns |
 | switching (design) | C_V1 drive and neutral switch overlap, idle current of quant_timing and the array at ff_hot | v1_overlap_on_ns, v1_overlap_off_ns |
-| solver (design) | 30 clocks of dc at the production settings and at a 1 ns step | code_differences, running_difference_cu |
+| solver (design) | 30 clocks of dc at the production settings and at a 1 ns step with trtol 1 | code_differences, running_difference_cu, code flips and late windows of both runs |
 | overload (design) | 50 clocks at 1.2 of half FS, then 80 at 0.5 | recovery_clocks |
 | model | block simulations at the run's corner and sample (`model/block_params.py`), then the real-number model for 1024 + 2^15 clocks at -3 dBFS and 1 kHz with RC scaled by {rc_scale} | sndr_db, signal_dbfs, and every block parameter |
 | logic | the decimator around the model under Verilator and Icarus against a direct convolution, and the Icarus reset test | failures, unknown_outputs |
@@ -147,4 +147,4 @@ The whole modulator has 723 MOSFETs and 4471 circuit equations. With the product
 
 The dc testbench also runs the model at the same corner and input, from the same reset state and over the same 64 windows, with block parameters simulated from the run's own models and cells, and prints `model_diff_pct`. The model runs without its noise there, because the transistors are silent in transient.
 
-The track error compares sinc3/32 of the code with sinc3/32 of the input averaged over each DAC pulse window, because c[n] follows the input at the centre of its own DAC pulse. The measurements written in Python are in `scripts/measure.py` and the post scripts in `benches/`, and each measurement written in an ngspice control block is an include that its testbench and its known-answer decks in `tests/cases/` share. All of them are tested in `tests/`.
+The track error compares sinc3/32 of the code with sinc3/32 of the input averaged over each DAC pulse window, because c[n] follows the input at the centre of its own DAC pulse. Both are taken at every clock whose whole filter support lies in the run. The tone's trough falls where the first such output is centred, so the 129 outputs span the tone from its trough to its crest. The measurements written in Python are in `scripts/measure.py` and the post scripts in `benches/`, and each measurement written in an ngspice control block is an include that its testbench and its known-answer decks in `tests/cases/` share. All of them are tested in `tests/`.

@@ -45,3 +45,5 @@ At fs_hot the production settings decide comp_sa +1 at -10 uV, where the 50 ps r
 ## Runs
 
 The stability, startup and noise figures come from one `signoff sim` run of `benches/design.toml` over the eight corners (5 minutes on three cores), before the comparators were last changed; none of these testbenches contains a comparator. The timing and stf2 figures come from `signoff sim benches/design.toml timing --samples 0` and `signoff sim benches/design.toml stf2 --samples 2` over the eight corners on commit 7c04ee5, with the production solver settings (40 ns bound, KLU and the step guard with its sequence window), the final comparator and quantizer timing schematics and the drawn array and comp_pre. The margins of all eight corners and the worst stf2 figure are those of the former guard (10 ns bound, Sparse 1.3, no sequence window) to the digits shown.
+
+The timing, stf2 and decision runs above used the former step guard, whose XSPICE oscillator set breakpoints over the decisions (see the solver settings, "Earlier settings"). None of them has been repeated with the bound-step guard of the present settings. The stability, startup and noise testbenches hold no comparator and run without the guard.

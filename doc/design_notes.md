@@ -103,7 +103,7 @@ The first extraction of the drawn array put 192 fF on each top plate besides the
 ## Flash code latches changed state while holding
 In the dc run at tt and 0.0 of half FS, the latched flash bits T0 to T2 changed state about 220 ns after a CLK rise, while their latches hold, and T2 kept the wrong level to the end of the DAC window. The dc measurement voids such a run. The same fourteen clocks reproduce it: the bits flip in window 9, some 5 ns after V1EN rises. ngspice took every V1EN edge (212 ns after the rise at tt) inside one 10 ns step, outside the breakpoint windows, and trapezoidal integration then rang from step to step on the quantizer's logic nodes (the flash latch inputs alternated between 0.98, 0.47 and 1.14 V), which set the code latches. The same fourteen clocks at a 1 ns maximum step, with gear integration or with damped trapezoidal integration (`option xmu=0.4`) give no change inside a window. A rerun of the same deck on a later build of the same sources did not flip, since where the steps fall moves with the smallest change of the netlist. The latch was not changed: it is a fault of the solver step over a logic edge, not of the circuit.
 
-The breakpoint windows at fixed delays were replaced by a step guard (`benches/step_guard.inc`) that follows the quantizer's own phases: an XSPICE oscillator sets breakpoints from just before each phase edge (ELD, CK1, V1EN, CK2) until that phase has settled or its comparators have decided. It also removes the fixed windows' dependence on the corner, so the timing testbench now finds every decision at the crossed corners too.
+The breakpoint windows at fixed delays were replaced by a step guard (`benches/step_guard.inc`) that follows the quantizer's own phases: an XSPICE oscillator set breakpoints from just before each phase edge (ELD, CK1, V1EN, CK2) until that phase had settled or its comparators had decided. A Verilog-A step bound has since taken the oscillator's place (see "Breakpoints of the step guard cost most of each clock"). It also removes the fixed windows' dependence on the corner, so the timing testbench now finds every decision at the crossed corners too.
 
 ## Drawn comp_pre decided high at -1 mV
 The decision testbench at tt with the extracted comp_pre decides +1 for -10 uV, -100 uV and -1 mV, at the production settings and at a 50 ps bound alike, and its decisions take 15 to 17 ns against 5 ns with the schematic (`signoff sim benches/design.toml decision --corner tt`, and the same with `--schematic`, which decides every sign right). An earlier run read -1 at -1 mV, but that run ended before the latched output of its last decision could be read, and the testbench then counted an unread output as negative. The drawn wiring therefore leaves an input-referred offset above 1 mV and adds load on the latch nodes. comp_pre sets the 1.5-bit thresholds at +-4 cu of the residue, where one cu is about 20 mV, so an offset of a few millivolts is a small part of a cu. The flash covers +-8 cu, which is far more than the loop needs to absorb such an offset, so the cell was left as drawn. Its offset has not been measured beyond these three inputs. The decision testbench is therefore judged on the schematic for the sign of each decision and on both netlists for agreement between the two solver settings.
@@ -119,3 +119,12 @@ With each integrator started at a rail of its output swing (about 0.73 V differe
 
 ## Flash offsets make the SNDR dip at mid levels
 The model's SNDR against input level, with the block parameters of mismatch sample 1 at tt, reads 80.5 dB at -3 dBFS but only 56.7 dB at -12 dBFS and 58.6 dB at -20 dBFS. With the flash thresholds of the same run set to their ladder values, those two levels read 69.9 and 69.8 dB, while nominal coarse thresholds, OTAs or DAC weights leave them where they were. In that sample the seven comp_sa decide at -107, -89, -27, -22, 21, 99 and 136 mV against -120 to +120 mV in 40 mV steps, so T2 and T3 lie only 5 mV apart. The specification's row at -3 dBFS is met in every sample, so the comparators were not resized. Smaller comp_sa offsets (larger input pairs) are the fix if the level sweep is to be monotonic.
+
+## Breakpoints of the step guard cost most of each clock
+With the XSPICE oscillator guard a whole-modulator clock took about 800 time points, and 60% of them fell inside the guard's windows. After every breakpoint ngspice takes the next step at a tenth of the spacing to the following breakpoint and cuts the integration order to one, so a breakpoint every 0.5 ns costs about four time points. Any XSPICE device also lowers trtol from 7 to 1 for the whole circuit. The oscillator and its bridge were replaced by a Verilog-A device that calls `$bound_step` with the bound of the window level, which costs one time point per bound and leaves trtol to the testbench.
+
+## trtol 4 moved codes at ff_hot
+With the bound-step guard, trtol 4 gave the codes of the 1 ns reference in twelve clocks at tt and +0.7 of half FS, and trtol 7 did not. In 30 windows at ff_hot, trtol 4 ran 4 cu away from the 1 ns reference at -0.7 and +0.7 of half FS (at +0.7 the second and fourth windows read +9 and +13 against +7 and +11), while trtol 2 and 1 stayed within 2 cu at every corner and input. The production settings use trtol 2.
+
+## Flash decisions at 0.5 ns steps took the previous sign
+With the bound-step guard at 0.5 ns over the decisions, the decision testbench decided comp_sa against the 50 ps reference in four (trtol 1) to six (trtol 2) of six cycles at tt and in one to three at ff_hot. At tt and trtol 2 it took the sign of the previous cycle's input at every level, 1 mV included. comp_sa regenerates with a time constant of a few tenths of a nanosecond at tt and ff_hot, and a trapezoidal step longer than about twice that time constant turns the growing mode into one that changes sign each step. The oscillator guard had hidden this, because after each of its breakpoints ngspice restarted at a tenth of the spacing with the order cut to one, so its steps inside a decision averaged about 0.12 ns. The 30-window comparison with a 1 ns step did not see it either, because its fine run keeps the guard's windows. The decision bound is now 0.2 ns, at which every decision agrees with the 50 ps reference at tt, ss_cold and ff_hot. It costs about 90 time points a clock at tt, 180 at ss_cold, where the comparators decide slowly and 0.5 ns was enough, and 55 at ff_hot.

@@ -15,6 +15,11 @@ The target is 3 s per clock at tt, with the longest run under 20 minutes and the
 | 9 | as 8 with trtol restored to 7 | about 610 | 354 s for 14 clocks (five other runs) | one of nine codes differs from the 1 ns run at tt and 0.7 |
 | 10 | as 8 with the sequence breakpoints every 20 ns and the KLU matrix solver (production) | about 795 | 342 s for 14 clocks, against 528 s with Sparse 1.3 in the same load (eight other runs) | the same as the 1 ns run in nine windows at tt and 0.7 |
 | 11 | as 10 with trtol restored to 7 | about 620 | 244 s for 14 clocks in the same load | the same as attempt 10 |
+| 12 | as 10 with the oscillator and bridge replaced by a Verilog-A `$bound_step` device (10, 5, 1 and 0.5 ns for the sequence, coarse, logic-edge and decision levels), trtol 4 | 385 at tt, 475 at ss_cold, 372 at ff_hot (34 clocks of the solver testbench) | 10 s a clock at tt with one other run on the machine (16 clocks in 162 s) | the same as the 1 ns run in twelve windows at tt and 0.7; at ff_hot and 0.7 the second and fourth windows read +9 and +13 against +7 and +11, so the running difference reaches 4 cu |
+| 13 | as 12 with trtol 7 (the default without XSPICE) | about 340 | 141 s for 16 clocks beside attempt 12 | at tt and 0.7 the third window reads +9 against +7 of the 1 ns run, and the running difference reaches 4 cu in twelve windows |
+| 14 | as 12 with trtol 2 | 460 to 490 at tt and ff_hot, 545 to 560 at ss_cold | about a quarter more than attempt 12 in the same load | within 2 cu of the 1 ns run in 30 windows at the three corners and three inputs, but comp_sa decided against the 50 ps reference of the decision testbench in six of six cycles at tt and three at ff_hot, because 0.5 ns steps are too long for its regeneration |
+| 15 | as 12 with trtol 1 | 590 to 620 at tt and ff_hot, 660 to 690 at ss_cold | about 20% more than attempt 14 in the same load | within 2 cu of the 1 ns run at every point, and comp_sa still decided against the 50 ps reference in four cycles at tt and one at ff_hot |
+| 16 | as 14 with the decision bound at 0.2 ns (production) | about 570 at tt, 740 at ss_cold and 535 at ff_hot (34 clocks of the solver testbench) | 20 s a clock at tt in the dc runs of the fresh-clone sign-off on commit 54fe741 (35 minutes for 103 clocks, twelve runs sharing the eight cores), 45 minutes at ss_cold | every decision of the decision testbench agrees with the 50 ps reference at tt, ss_cold and ff_hot; within 2 cu of the 1 ns run in 30 windows at +0.7 of half FS at the three corners and at -0.7 at ff_hot, with no bit changed inside its window and no late window |
 
 Alone on the same machine, the fourteen clocks of attempt 5 at tt and 0.0 took 643 s (46 s a clock, 18 327 time points and 53 401 iterations). ngspice's own account of a six-clock run puts 56% of the time into loading the devices (4471 circuit equations), 24% into factoring the matrix and 9% into solving it.
 
@@ -23,3 +28,5 @@ The fourteen-clock runs of attempts 5 and 6 were made on a machine that ran the 
 The earlier design, whose StrongARMs were slowed with 76 fF latch loads, ran at 6.3 s a clock with the 10 ns bound and no windows, but 18 of its latched bits changed inside their DAC windows in 30 clocks, so its runs are void.
 
 The target is missed. With attempt 10, the fresh-clone `signoff run` on commit 7653264 took 83 minutes in all, with four to six design-time simulations sharing the machine, and its longest runs (dc at ss_cold) 68 to 69 minutes. The sine run of 259 clocks at tt took 116 minutes in the same load, so the sine testbench runs outside the sign-off and the function rows are listed in `signoff/pending`.
+
+Attempts 12 to 16 replace the breakpoints by a bound from a Verilog-A device. Attempt 14 would have cut a clock to about 480 time points at tt, but its 0.5 ns steps are too long for comp_sa's regeneration at tt and ff_hot, which the oscillator guard's breakpoints had hidden (see "Flash decisions at 0.5 ns steps took the previous sign" in the design notes). Attempt 16, the production setting, steps the decisions at 0.2 ns and takes about 570 time points a clock at tt and 740 at ss_cold. In the fresh-clone `.ci/run` on commit 54fe741, with four design-time simulations sharing the eight cores, the dc runs took 35 minutes at tt and ff_hot and 45 minutes at ss_cold, against 53 to 69 minutes with attempt 10, and the whole `.ci/run` took 103 minutes (428 processor-minutes), of which the sign-off of the core took 2.4 minutes and that of the modulator 97.5. The sine run of 222 windows would take about an hour of one core at tt and 75 minutes at ss_cold, and the sign-off starts it after the dc runs, so it is not yet in the sign-off. Most of the remaining time points at ss_cold lie in the 0.2 ns decision windows, which the slow comparators there keep open for some 40 ns, although 0.5 ns decides right at that corner.
