@@ -26,7 +26,7 @@ DC_CLOCKS = 99
 LATCH_SETTLE = 20e-9
 
 # Step guard level above which each phase edge is stepped finely (benches/step_bound.va):
-# 1 ns for the logic edges, 0.5 ns for the comparator clocks
+# 1 ns for the logic edges, 0.2 ns for the comparator clocks
 FINE_LEVEL = {"eld": 0.625, "ck1": 0.875, "v1en": 0.625, "ck2": 0.875}
 
 
@@ -214,13 +214,6 @@ def sinc3_filter(values, ratio=DECIMATION):
     filtered = np.convolve(values, kernel, mode="valid")
     positions = np.arange(len(kernel) - 1, len(values))
     return filtered, positions
-
-
-def sinc3_decimate(values, ratio=DECIMATION):
-    """Outputs after every ratio inputs whose whole support lies in the record."""
-    filtered, positions = sinc3_filter(values, ratio)
-    kept = (positions + 1) % ratio == 0
-    return filtered[kept], positions[kept]
 
 
 # Figures

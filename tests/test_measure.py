@@ -248,8 +248,6 @@ def test_sinc3_kernel():
     kernel = measure.sinc3_kernel()
     assert len(kernel) == 94
     assert kernel.sum() == pytest.approx(1.0, abs=1e-12)
-    _, positions = measure.sinc3_decimate(np.zeros(256))
-    assert list(positions) == [95, 127, 159, 191, 223, 255]
     _, positions = measure.sinc3_filter(np.zeros(256))
     assert positions[0] == 93 and positions[-1] == 255 and len(positions) == 163
     assert len(measure.sinc3_filter(np.zeros(93))[1]) == 0
