@@ -73,5 +73,5 @@ nbound window guard_bound
 .ends step_guard
 
 * Truncation-error factor of the production settings, chosen against the 1 ns reference
-* (doc/solver_settings.md); 4 and the default of 7 moved codes at ff_hot
+* (doc/solver_settings.md); 4 moved codes at ff_hot, and the default of 7 at tt
 .options trtol=2
