@@ -18,12 +18,16 @@
 * inverter (DBELD, DBCK1, DBV1EN, DBCK2), whose output falls over some 10 ns just before its
 * phase rises. A coarse window (5 ns) opens when that output falls below 90% of the supply,
 * so that its fall is seen in time. Below 55%, some 3 ns before the phase rises, the window
-* turns fine: 0.2 ns for the comparator clocks CK1 and CK2, as the decision testbench requires,
-* and 1 ns for the logic edges ELD and V1EN. A window shuts 1.5 ns after its phase has risen
-* (ELD; V1EN with the neutral gate V1ENB of C_V1 fallen, so that the break-before-make
-* handshake is inside) or after every comparator on it holds a latch separation of 60% of the
-* supply (CK1: the two comp_pre; CK2: the seven comp_sa). A comparator that never decides
-* keeps its window open until the CLK fall.
+* turns fine: 1 ns for the logic edges ELD and V1EN, and 0.5 ns for the comparator clocks CK1
+* and CK2 while the latches integrate. A latch regenerates once its outputs have risen together
+* past 15% of the supply, with a time constant of some 0.2 ns at tt and 1.5 ns at ss_cold; from
+* then until it has parted by 60% the step is 0.2 ns, because trapezoidal integration turns the
+* growing mode into one that changes sign each step once the step passes about twice that time
+* constant (the decision testbench decided comp_sa wrong at tt with 0.5 ns). A window shuts
+* 1.5 ns after its phase has risen (ELD; V1EN with the neutral gate V1ENB of C_V1 fallen, so
+* that the break-before-make handshake is inside) or after every comparator on it holds a latch
+* separation of 60% of the supply (CK1: the two comp_pre; CK2: the seven comp_sa). A comparator
+* that never decides keeps its window open until the CLK fall.
 *
 * A bound takes effect from the step after the one that raised the level, so the whole-modulator
 * post scripts read the window level at each phase edge and void a run with a late window.
@@ -44,6 +48,13 @@ bdone_flash done_flash_raw 0 v=sstep(sep(v(f0x),v(f0y))-0.6)*sstep(sep(v(f1x),v(
 + *sstep(sep(v(f2x),v(f2y))-0.6)*sstep(sep(v(f3x),v(f3y))-0.6)*sstep(sep(v(f4x),v(f4y))-0.6)
 + *sstep(sep(v(f5x),v(f5y))-0.6)*sstep(sep(v(f6x),v(f6y))-0.6)
 
+* regenerating: a latch whose outputs have risen together past 15% of the supply and have not
+* yet parted by 60% of it
+.func regen(a, b) {sstep((a+b)/(2*v(vdd))-0.15)*(1-sstep(abs(a-b)/v(vdd)-0.6))}
+bregen_pre regen_pre 0 v=1-(1-regen(v(hx),v(hy)))*(1-regen(v(lx),v(ly)))
+bregen_flash regen_flash 0 v=1-(1-regen(v(f0x),v(f0y)))*(1-regen(v(f1x),v(f1y)))*(1-regen(v(f2x),v(f2y)))
++ *(1-regen(v(f3x),v(f3y)))*(1-regen(v(f4x),v(f4y)))*(1-regen(v(f5x),v(f5y)))*(1-regen(v(f6x),v(f6y)))
+
 * held through 1 kOhm and 2 pF, so that a window shuts about 1.5 ns after its phase is done
 rhold_eld done_eld_raw done_eld 1k
 chold_eld done_eld 0 2p
@@ -55,21 +66,21 @@ rhold_flash done_flash_raw done_flash 1k
 chold_flash done_flash 0 2p
 
 * window level of each phase: 0 shut, 0.25 sequence, 0.5 coarse, 0.75 fine for a logic edge,
-* 1 fine for a decision
+* 0.875 fine for a comparator clock, 1 for a regenerating latch
 blevel_eld level_eld 0 v=(1-sstep(v(done_eld)-0.5))
 + *(0.5*sstep(0.9-v(dbeld)/v(vdd))+0.25*sstep(0.55-v(dbeld)/v(vdd)))
 blevel_pre level_pre 0 v=(1-sstep(v(done_pre)-0.5))
-+ *(0.5*sstep(0.9-v(dbck1)/v(vdd))+0.5*sstep(0.55-v(dbck1)/v(vdd)))
++ *(0.5*sstep(0.9-v(dbck1)/v(vdd))+0.375*sstep(0.55-v(dbck1)/v(vdd))+0.125*v(regen_pre))
 blevel_v1 level_v1 0 v=(1-sstep(v(done_v1)-0.5))
 + *(0.5*sstep(0.9-v(dbv1en)/v(vdd))+0.25*sstep(0.55-v(dbv1en)/v(vdd)))
 blevel_flash level_flash 0 v=(1-sstep(v(done_flash)-0.5))
-+ *(0.5*sstep(0.9-v(dbck2)/v(vdd))+0.5*sstep(0.55-v(dbck2)/v(vdd)))
++ *(0.5*sstep(0.9-v(dbck2)/v(vdd))+0.375*sstep(0.55-v(dbck2)/v(vdd))+0.125*v(regen_flash))
 blevel_seq level_seq 0 v=0.25*sstep(v(clk)/v(vdd)-0.5)*(1-sstep(v(done_flash)-0.5))
 bwindow window 0 v=max(max(max(v(level_eld),v(level_pre)),max(v(level_v1),v(level_flash))),v(level_seq))
 
 * step bound from the window level
 nbound window guard_bound
-.model guard_bound step_bound sequence=10n coarse=5n logic=1n decision=0.2n
+.model guard_bound step_bound sequence=10n coarse=5n logic=1n approach=0.5n decision=0.2n
 .ends step_guard
 
 * Truncation-error factor of the production settings, chosen against the 1 ns reference

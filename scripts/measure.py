@@ -26,8 +26,9 @@ DC_CLOCKS = 99
 LATCH_SETTLE = 20e-9
 
 # Step guard level above which each phase edge is stepped finely (benches/step_bound.va):
-# 1 ns for the logic edges, 0.2 ns for the comparator clocks
-FINE_LEVEL = {"eld": 0.625, "ck1": 0.875, "v1en": 0.625, "ck2": 0.875}
+# 1 ns for the logic edges (level 0.75), 0.5 ns for the comparator clocks (level 0.875; the
+# regenerating latches behind them go to 0.2 ns at level 1)
+FINE_LEVEL = {"eld": 0.625, "ck1": 0.8125, "v1en": 0.625, "ck2": 0.8125}
 
 
 class MeasureError(Exception):

@@ -435,7 +435,8 @@ def test_late_window_voids_dc_run(tmp_path, window, phase):
 
 
 @pytest.mark.parametrize("phase, level, late", [
-    ("eld", 0.75, 0), ("eld", 0.5, 1), ("ck2", 1.0, 0), ("ck2", 0.75, 1),
+    ("eld", 0.75, 0), ("eld", 0.5, 1), ("ck2", 1.0, 0), ("ck2", 0.875, 0), ("ck2", 0.75, 1),
+    ("ck1", 0.875, 0), ("ck1", 0.75, 1),
 ])
 def test_late_window_levels(phase, level, late):
     print(f"{phase} edge with the guard at level {level}")

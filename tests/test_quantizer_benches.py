@@ -102,17 +102,20 @@ def test_idle_withheld_when_truncated():
     assert "idle_array_na" not in figures
 
 
-# Solver step guard: a CK1 window opened by DBCK1 and shut by the decisions
+# Solver step guard: a CK1 window opened by DBCK1, 0.5 ns while the latches integrate, 0.2 ns
+# while they regenerate, and shut by the decisions
 
 def test_step_guard_window():
     figures = run_deck("step_guard_window.sp")
     assert figures["coarse_step_ns"] <= 5.0
+    assert figures["approach_step_ns"] == pytest.approx(0.5, abs=0.01)
     assert figures["fine_step_ns"] <= 0.201
     assert figures["after_step_ns"] == pytest.approx(10.0, abs=0.01)
 
 
 def test_step_guard_stays_open_without_decision():
     figures = run_deck("step_guard_undecided.sp")
+    assert figures["approach_step_ns"] == pytest.approx(0.5, abs=0.01)
     assert figures["fine_step_ns"] <= 0.201
     assert figures["after_step_ns"] <= 0.201
 

@@ -3,14 +3,15 @@ Step guard: one CK1 window opened by its inverter output and shut by the decisio
 .include ../../benches/step_guard.inc
 
 * 1.8 V supply; DBCK1 falls from 1.8 V to 0 between 100 and 120 ns, so the coarse window
-* opens at 102 ns (0.9 VDD) and the fine one at 109 ns (0.55 VDD); both comp_pre separate
-* fully at 140 ns, so the window shuts some 1.5 ns later
+* opens at 102 ns (0.9 VDD) and the fine one at 109 ns (0.55 VDD); the latch outputs stay low
+* (integrating) until 125 ns and regenerate from 126 ns, half the supply each; both comp_pre
+* separate fully at 140 ns, so the window shuts some 1.5 ns later
 vdd vdd 0 1.8
 vdbck1 dbck1 0 pwl(0 1.8 100n 1.8 120n 0)
-vhx hx 0 pwl(0 0.9 140n 0.9 141n 1.8)
-vhy hy 0 pwl(0 0.9 140n 0.9 141n 0)
-vlx lx 0 pwl(0 0.9 140n 0.9 141n 0)
-vly ly 0 pwl(0 0.9 140n 0.9 141n 1.8)
+vhx hx 0 pwl(0 0 125n 0 126n 0.9 140n 0.9 141n 1.8)
+vhy hy 0 pwl(0 0 125n 0 126n 0.9 140n 0.9 141n 0)
+vlx lx 0 pwl(0 0 125n 0 126n 0.9 140n 0.9 141n 0)
+vly ly 0 pwl(0 0 125n 0 126n 0.9 140n 0.9 141n 1.8)
 * CLK low, the other phases idle: their inverter outputs high, ELD and V1EN done, flash decided
 vhigh high 0 1.8
 vlow low 0 0
@@ -23,6 +24,7 @@ tran 1n 400n 0 10n
 let n = length(time)
 let i = 1
 let coarse_step = 0
+let approach_step = 0
 let fine_step = 0
 let after_step = 0
 while i lt n
@@ -36,6 +38,13 @@ while i lt n
     end
   end
   if t ge 110n
+    if t lt 124n
+      if dt gt approach_step
+        let approach_step = dt
+      end
+    end
+  end
+  if t ge 128n
     if t lt 139n
       if dt gt fine_step
         let fine_step = dt
@@ -50,8 +59,9 @@ while i lt n
   let i = i + 1
 end
 let coarse_step_ns = coarse_step * 1e9
+let approach_step_ns = approach_step * 1e9
 let fine_step_ns = fine_step * 1e9
 let after_step_ns = after_step * 1e9
-print coarse_step_ns fine_step_ns after_step_ns
+print coarse_step_ns approach_step_ns fine_step_ns after_step_ns
 .endc
 .end
