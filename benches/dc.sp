@@ -12,7 +12,8 @@ rinn innsrc inn 100
 set num_threads=1
 option klu
 save v(clk) v(rst_n) v(inp) v(inn) v(hi) v(lo) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) i(vdd) i(vref) v(xguard.window) v(xdut.xquant.eld) v(xdut.xquant.ck1) v(xdut.xquant.xtiming.v1en) v(xdut.ck2)
-tran 5n 402.5u 0 40n
+* 80 ns bound outside the step guard's windows (doc/solver_settings.md)
+tran 5n 402.5u 0 80n
 let clk = v(clk)
 let rst_n = v(rst_n)
 let vin = v(inp) - v(inn)

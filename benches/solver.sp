@@ -15,7 +15,7 @@ save v(clk) v(rst_n) v(inp) v(inn) v(hi) v(lo) v(t0) v(t1) v(t2) v(t3) v(t4) v(t
 
 * 30 DAC windows after the reset release, first at the production settings, then at a 1 ns
 * bound with trtol 1
-foreach bound 40n 1n
+foreach bound 80n 1n
   echo "solver: maximum step $bound"
   tran 5n 132.97u 0 $bound
   rusage trantime tranpoints

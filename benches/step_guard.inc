@@ -1,8 +1,9 @@
 * Solver step guard over the comparator decisions and the phase edges
 *
-* ngspice's step grows by about two a step after an edge and reaches the 40 ns bound some
-* 50 ns later. A StrongARM that regenerates under a step much longer than its time constant
-* (some 50 ps) comes out wrong under trapezoidal integration, and a logic edge taken inside
+* ngspice's step grows by about two a step after an edge and reaches the testbench's bound
+* (80 ns in the whole-modulator testbenches, 40 ns in the quantizer's) some 50 to 100 ns
+* later. A StrongARM that regenerates under a step much longer than its time constant
+* (some 0.2 ns at tt) comes out wrong under trapezoidal integration, and a logic edge taken inside
 * one long step leaves the latches ringing from step to step. The guard watches the quantizer
 * from the bench through controlled sources, which load nothing, and bounds the step only
 * where it must: the window level drives a Verilog-A device (step_bound.va) that calls
@@ -12,7 +13,7 @@
 *
 * From the CLK rise until the flash has decided, a sequence window bounds the step at 10 ns
 * while the phases run, so that the fall of each inverter output is seen. Outside it the
-* 40 ns bound of the testbench applies.
+* bound of the testbench applies.
 *
 * Each phase (ELD, CK1, V1EN, CK2) of quant_timing is made by an RC delay into a long-channel
 * inverter (DBELD, DBCK1, DBV1EN, DBCK2), whose output falls over some 10 ns just before its

@@ -99,7 +99,7 @@ def test_solver_differences(tmp_path, changed):
 def test_solver_counts_late_windows(tmp_path):
     print("production run with CK1 late in window 12")
     codes = solver_codes()
-    write_run(tmp_path / "solver_40n", [split_code(code) for code in codes], late=(12, "ck1"))
+    write_run(tmp_path / "solver_80n", [split_code(code) for code in codes], late=(12, "ck1"))
     write_run(tmp_path / "solver_1n", [split_code(code) for code in codes])
     (tmp_path / "run.log").write_text("Transient analysis time = 151.2\nTransient analysis time = 902.7\n")
     result = run_post("solver_post.py", tmp_path)

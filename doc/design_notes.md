@@ -128,3 +128,7 @@ With the bound-step guard, trtol 4 gave the codes of the 1 ns reference in twelv
 
 ## Flash decisions at 0.5 ns steps took the previous sign
 With the bound-step guard at 0.5 ns over the decisions, the decision testbench decided comp_sa against the 50 ps reference in four (trtol 1) to six (trtol 2) of six cycles at tt and in one to three at ff_hot. At tt and trtol 2 it took the sign of the previous cycle's input at every level, 1 mV included. comp_sa regenerates with a time constant of a few tenths of a nanosecond at tt and ff_hot, and a trapezoidal step longer than about twice that time constant turns the growing mode into one that changes sign each step. The oscillator guard had hidden this, because after each of its breakpoints ngspice restarted at a tenth of the spacing with the order cut to one, so its steps inside a decision averaged about 0.12 ns. The 30-window comparison with a 1 ns step did not see it either, because its fine run keeps the guard's windows. The decision bound is now 0.2 ns, at which every decision agrees with the 50 ps reference at tt, ss_cold and ff_hot. It costs about 90 time points a clock at tt, 180 at ss_cold, where the comparators decide slowly and 0.5 ns was enough, and 55 at ff_hot.
+
+## Fine steps over the whole comparator window cost most at ss_cold
+With 0.2 ns over the whole of each comparator window, a clock at ss_cold took about 740 time points, 350 of them inside the two windows, because there the comparators take up to 42 ns to decide. Most of that time the latch only integrates: its outputs rise together from the reset level for about 8 ns at ss_cold before the cross-coupled pair turns on, and that phase has no growing mode for a long step to turn over. The guard now reads each latch's common level and holds 0.2 ns only while the outputs stand above 15% of the supply and have not parted by 60%, and 0.5 ns over the rest of the window. The decision testbench decides every sign as the 50 ps reference does at the three corners, and a clock at ss_cold takes about 590 time points.
+

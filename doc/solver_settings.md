@@ -13,30 +13,38 @@ The guard bounds the step only where it must. Controlled sources read the quanti
 | sequence | CLK rise, until every flash comparator has decided | 10 ns |
 | coarse | a phase's inverter output (DBELD, DBCK1, DBV1EN, DBCK2) below 90% of VDD | 5 ns |
 | logic edge | DBELD or DBV1EN below 55% of VDD, some 3 ns before ELD or V1EN | 1 ns |
-| decision | DBCK1 or DBCK2 below 55% of VDD, some 3 ns before CK1 or CK2 | 0.2 ns |
+| comparator clock | DBCK1 or DBCK2 below 55% of VDD, some 3 ns before CK1 or CK2, while the latches integrate | 0.5 ns |
+| regeneration | inside a comparator-clock window, while a latch's outputs stand together above 15% of VDD and have not parted by 60% | 0.2 ns |
+
+A StrongARM of the quantizer (PMOS input pair, outputs reset low) integrates first: its tail charges both outputs together, and only once they pass the threshold of its cross-coupled NMOS pair does it regenerate, with a time constant of about 0.2 ns at tt and ff_hot and 1.5 ns at ss_cold (read from the separation's growth in the decision testbench). Trapezoidal integration turns that growing mode into one that changes sign each step once the step passes about twice the time constant, so the regeneration needs the 0.2 ns bound; while the outputs only rise together there is no growing mode, and 0.5 ns holds (see "Decisions against a 50 ps step"). In the decision testbench at ss_cold comp_sa integrates for about 8 ns and regenerates for about 9 ns; at tt about 1.5 and 1.5 ns.
 
 A window shuts about 1.5 ns after its phase has settled (ELD high; V1EN high with the neutral gate V1ENB low) or after every comparator on it holds a latch separation of 60% of VDD. A comparator that never decides keeps its window open. Because the windows follow the circuit's own phases, they hold at every corner, for every input and with mismatch. Outside the windows, from the flash decisions to the next CLK rise, the loop filter only integrates, and truncation-error control sets the step up to the 40 ns bound. The sequence window is what allows the 40 ns bound: without it a long step can pass over the whole fall of an inverter output, so the coarse window never opens and the fine one opens late.
 
-A bound takes effect from the step after the one that raised the level. Every whole-modulator testbench therefore saves the window level and the four phases, and its post script reads the level at the last time point before each rising edge of ELD, V1EN (at least the logic level), CK1 and CK2 (the decision level). It prints the count as `late_windows`, and a run with any late window is void, as is a run with a latched bit changed inside its DAC window (`code_flips`).
+A bound takes effect from the step after the one that raised the level. Every whole-modulator testbench therefore saves the window level and the four phases, and its post script reads the level at the last time point before each rising edge of ELD, V1EN (at least the logic level), CK1 and CK2 (at least the comparator-clock level). It prints the count as `late_windows`, and a run with any late window is void, as is a run with a latched bit changed inside its DAC window (`code_flips`).
 
-Three known-answer decks in `tests/cases/` hold the guard: a window opened by DBCK1 and shut by the decisions (steps of at most 5 ns in the coarse part, 0.2 ns in the fine part, and the bound after it), one whose comparator never decides (the window stays open), and the sequence window (steps of at most 10 ns from the CLK rise to the flash decisions, 40 ns after them).
+Three known-answer decks in `tests/cases/` hold the guard: a window opened by DBCK1 and shut by the decisions (steps of at most 5 ns in the coarse part, 0.5 ns while the latch outputs stay low, 0.2 ns once they stand at half the supply, and the bound after it), one whose comparator never decides (the window stays open), and the sequence window (steps of at most 10 ns from the CLK rise to the flash decisions, 40 ns after them).
 
 ## Comparison with a fine step
 
 The `solver` testbench runs 30 DAC windows of the dc testbench twice, first at the production settings and then with the same guard at a 1 ns maximum step and trtol 1, and compares the codes window by window (`make solver`). The fine run keeps the guard's windows, so it checks the steps between the decisions, and the decision testbench checks the decisions themselves. A setting is accepted when no latched bit changes inside its window and no window is late in either run, the running sum of the code differences stays within 2 cu, and every decision of the decision testbench agrees with its 50 ps reference at the three sign-off corners.
 
-With the production settings (decision bound 0.2 ns, trtol 2) the comparison ran at tt, ss_cold and ff_hot at +0.7 of half FS and at ff_hot at -0.7, the point that ran furthest from the reference at trtol 4 (`signoff sim benches/design.toml solver --samples 0` on commit 07f2be9, schematic with the extracted array and comp_pre, no mismatch):
+The production settings (0.5 ns over the comparator clocks, 0.2 ns over the regenerating latches, trtol 2, commit 104dd70) ran at all nine points. Their production halves are the production half of the solver deck alone, run by `signoff sim` on commit 104dd70, and each was compared with a fine half by the testbench's own comparison (`benches/solver_post.py`). The fine halves used the guard of the settings before, which held 0.2 ns over the whole of each comparator window, with a 1 ns maximum step and trtol 1: at +0.7 of half FS and at ff_hot and -0.7 they are the fine halves of `signoff sim benches/design.toml solver --samples 0` on commit 07f2be9, and at the other five points the fine half of the same deck alone on commit 6558550. All are schematic with the extracted array and comp_pre, no mismatch.
 
 | corner | input | codes that differ | largest running difference | flips, production / fine | late windows, production / fine | time points, production / fine |
 |---|---|---|---|---|---|---|
-| tt | +0.7 | 4 | 2 cu | 0 / 0 | 0 / 0 | 19 450 / 166 357 |
-| ss_cold | +0.7 | 10 | 2 cu | 0 / 0 | 0 / 0 | 25 195 / 175 682 |
-| ff_hot | -0.7 | 6 | 2 cu | 0 / 0 | 0 / 0 | 18 205 / 164 151 |
-| ff_hot | +0.7 | 4 | 2 cu | 0 / 0 | 0 / 0 | 18 183 / 164 475 |
+| tt | -0.7 | 2 | 2 cu | 0 / 0 | 0 / 0 | 16 941 / 147 177 |
+| tt | 0.0 | 0 | 0 cu | 0 / 0 | 0 / 0 | 16 493 / 146 664 |
+| tt | +0.7 | 6 | 2 cu | 0 / 0 | 0 / 0 | 17 132 / 166 357 |
+| ss_cold | -0.7 | 10 | 2 cu | 0 / 0 | 0 / 0 | 20 370 / 150 615 |
+| ss_cold | 0.0 | 0 | 0 cu | 0 / 0 | 0 / 0 | 19 757 / 150 052 |
+| ss_cold | +0.7 | 0 | 0 cu | 0 / 0 | 0 / 0 | 20 381 / 175 682 |
+| ff_hot | -0.7 | 6 | 2 cu | 0 / 0 | 0 / 0 | 16 723 / 164 151 |
+| ff_hot | 0.0 | 0 | 0 cu | 0 / 0 | 0 / 0 | 16 433 / 145 638 |
+| ff_hot | +0.7 | 4 | 2 cu | 0 / 0 | 0 / 0 | 16 596 / 164 475 |
 
-The fine run at tt gives the 30 codes of the former guard's 1 ns run (+1 +5 +7 +11 +11 +13 +13 +15 +13 +11 +11 +11 +9 +11 +11 +9 +11 +11 +9 +11 +11 +11 +9 +11 +11 +11 +9 +11 +11 +11). Each difference is a code 2 cu off, returned by one of the opposite sign within five windows, so the running sum never departs from the fine run by more than 2 cu. The runs shared the eight cores with a fresh-clone `.ci/run`, so their times (470 to 700 s for a production half, 4540 to 4780 s for a fine half) compare only roughly.
+The fine run at tt and +0.7 gives the 30 codes of the former guard's 1 ns run (+1 +5 +7 +11 +11 +13 +13 +15 +13 +11 +11 +11 +9 +11 +11 +9 +11 +11 +9 +11 +11 +11 +9 +11 +11 +11 +9 +11 +11 +11). Each difference is a code 2 cu off, returned by one of the opposite sign within two windows, so the running sum never departs from the fine run by more than 2 cu. The production halves took 376 to 434 s with seven other simulations on the eight cores and 515 to 658 s with ten, and the fine halves 2490 to 2650 s (five of them together, with three to six other runs) and 4540 to 4780 s (beside a `.ci/run`), so the times compare only roughly.
 
-The other five points of the comparison below were run with the 0.5 ns decision bound only.
+With a decision bound of 0.2 ns over the whole of each comparator window (commit 07f2be9, trtol 2) the same comparison had run at +0.7 at the three corners and at ff_hot and -0.7: within 2 cu with 4, 10, 6 and 4 codes differing, no flip and no late window, with 19 450, 25 195, 18 205 and 18 183 time points in the production half.
 
 Before the decision bound was lowered to 0.2 ns, the comparison ran at tt, ss_cold and ff_hot and at -0.7, 0 and +0.7 of half FS (schematic with the extracted array and comp_pre, no mismatch). The fine halves come from `signoff sim benches/design.toml solver --corner tt,ss_cold,ff_hot --samples 0 --at dc_input=-0.7,0,0.7` on the sources of commit a3935e5 with trtol 4 and the 0.5 ns decision bound in the guard, whose production halves are the trtol 4 column. The trtol 2 and trtol 1 columns are the production half of the same deck alone, with `option trtol=2` or `option trtol=1`, run by `signoff sim` on the same sources and compared with the same fine halves by the testbench's own comparison (`benches/solver_post.py`). Each cell gives the codes that differ and the largest running difference of the code sums. No run, production or fine, had a latched bit changed inside its window or a late window.
 
@@ -62,15 +70,18 @@ The `decision` testbench repeats one comp_pre and one comp_sa decision at +-10 u
 |---|---|---|---|
 | 0.5 ns, 2 | 6 (2279) | 0 (3143) | 3 (2276) |
 | 0.5 ns, 1 | 4 (2841) | 0 (3649) | 1 (2845) |
-| 0.2 ns, 2 (production) | 0 (3032) | 0 (5004) | 0 (2708) |
+| 0.2 ns, 2 | 0 (3032) | 0 (5004) | 0 (2708) |
+| 0.5 ns integrating, 0.2 ns regenerating, 2 (production, commit 104dd70) | 0 (2511) | 0 (3878) | 0 (2362) |
 | 0.2 ns, 1 | 0 (3493) | 0 (5450) | 0 (3245) |
 | 0.1 ns, 2 | 0 (4352) | 0 (8222) | 0 (3623) |
 
-At 0.5 ns every wrong decision is comp_sa's, and at tt and trtol 2 it takes the sign of the previous cycle's input at every input level, 1 mV included. The latch regenerates with a time constant of a few tenths of a nanosecond at tt and ff_hot, and once the step exceeds about twice that time constant, trapezoidal integration turns the growing mode into one that changes sign each step. The XSPICE guard with breakpoints every 0.5 ns did not show it, because after each breakpoint ngspice started again at a tenth of the spacing with the order cut to one, so its steps inside a decision averaged about 0.12 ns. At ss_cold the latch is slower and 0.5 ns holds. In every run comp_pre decides +1 at every negative input, as at the former settings and at 50 ps alike, because the drawn comp_pre has an input offset above 1 mV (see the design notes, "Drawn comp_pre decided high at -1 mV"). The slowest decision takes 17.5 ns at tt, 42.0 ns at ss_cold and 10.7 ns at ff_hot at the production settings, and 17.4, 41.9 and 10.7 ns at 50 ps.
+At 0.5 ns every wrong decision is comp_sa's, and at tt and trtol 2 it takes the sign of the previous cycle's input at every input level, 1 mV included. The latch regenerates with a time constant of a few tenths of a nanosecond at tt and ff_hot, and once the step exceeds about twice that time constant, trapezoidal integration turns the growing mode into one that changes sign each step. The XSPICE guard with breakpoints every 0.5 ns did not show it, because after each breakpoint ngspice started again at a tenth of the spacing with the order cut to one, so its steps inside a decision averaged about 0.12 ns. At ss_cold the latch is slower and 0.5 ns holds. In every run comp_pre decides +1 at every negative input at tt and ff_hot, and at ss_cold at -10 uV and -100 uV, as at 50 ps alike, because the drawn comp_pre has an input offset near 1 mV (see the design notes, "Drawn comp_pre decided high at -1 mV"); at ss_cold it decides -1 mV right. The slowest decision, comp_pre's, takes 17.3 ns at tt, 42.3 ns at ss_cold and 10.7 ns at ff_hot at the production settings, and 17.4, 41.9 and 10.7 ns at 50 ps.
+
+The production settings step a comparator window at 0.5 ns until a latch's outputs have risen together past 15% of VDD and at 0.2 ns from then until it has decided, so the sign-changing mode of the longer step never meets a growing latch, and the integration before it, which has no growing mode, takes the longer step. In the decision testbench this decides every sign as the 50 ps reference does at the three corners, with 17%, 23% and 13% fewer time points than 0.2 ns over the whole window.
 
 ## Choice of trtol
 
-Without XSPICE devices ngspice keeps its default trtol of 7, which moved codes already in twelve clocks at tt (see `doc/attempts/speed.md`). trtol 4 ran 4 cu away from the reference at ff_hot and -0.7 and +0.7 of half FS, in the first windows after the reset release. trtol 2 holds at every point of the comparison. With the 0.5 ns decision bound it took about 480 time points a clock at tt and ff_hot and 560 at ss_cold, and trtol 1 about 620 and 690. With the 0.2 ns decision bound that the decisions need, a clock at trtol 2 takes about 570 time points at tt, 740 at ss_cold and 535 at ff_hot (34 clocks of the solver testbench), against about 800 at tt with the former guard.
+Without XSPICE devices ngspice keeps its default trtol of 7, which moved codes already in twelve clocks at tt (see `doc/attempts/speed.md`). trtol 4 ran 4 cu away from the reference at ff_hot and -0.7 and +0.7 of half FS, in the first windows after the reset release. trtol 2 holds at every point of the comparison. With the 0.5 ns decision bound it took about 480 time points a clock at tt and ff_hot and 560 at ss_cold, and trtol 1 about 620 and 690. With 0.2 ns over the whole of each comparator window a clock at trtol 2 took about 570 time points at tt, 740 at ss_cold and 535 at ff_hot, and with 0.2 ns only over the regenerating latches (production) it takes 485 to 505 at tt, 580 to 600 at ss_cold and 485 to 490 at ff_hot (34 clocks of the solver testbench on commit 104dd70), against about 800 at tt with the former XSPICE guard.
 
 ## Earlier settings
 

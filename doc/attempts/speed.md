@@ -19,7 +19,8 @@ The target is 3 s per clock at tt, with the longest run under 20 minutes and the
 | 13 | as 12 with trtol 7 (the default without XSPICE) | about 340 | 141 s for 16 clocks beside attempt 12 | at tt and 0.7 the third window reads +9 against +7 of the 1 ns run, and the running difference reaches 4 cu in twelve windows |
 | 14 | as 12 with trtol 2 | 460 to 490 at tt and ff_hot, 545 to 560 at ss_cold | about a quarter more than attempt 12 in the same load | within 2 cu of the 1 ns run in 30 windows at the three corners and three inputs, but comp_sa decided against the 50 ps reference of the decision testbench in six of six cycles at tt and three at ff_hot, because 0.5 ns steps are too long for its regeneration |
 | 15 | as 12 with trtol 1 | 590 to 620 at tt and ff_hot, 660 to 690 at ss_cold | about 20% more than attempt 14 in the same load | within 2 cu of the 1 ns run at every point, and comp_sa still decided against the 50 ps reference in four cycles at tt and one at ff_hot |
-| 16 | as 14 with the decision bound at 0.2 ns (production) | about 570 at tt, 740 at ss_cold and 535 at ff_hot (34 clocks of the solver testbench) | 20 s a clock at tt in the dc runs of the fresh-clone sign-off on commit 54fe741 (35 minutes for 103 clocks, twelve runs sharing the eight cores), 45 minutes at ss_cold | every decision of the decision testbench agrees with the 50 ps reference at tt, ss_cold and ff_hot; within 2 cu of the 1 ns run in 30 windows at +0.7 of half FS at the three corners and at -0.7 at ff_hot, with no bit changed inside its window and no late window |
+| 16 | as 14 with the decision bound at 0.2 ns | about 570 at tt, 740 at ss_cold and 535 at ff_hot (34 clocks of the solver testbench) | 20 s a clock at tt in the dc runs of the fresh-clone sign-off on commit 54fe741 (35 minutes for 103 clocks, twelve runs sharing the eight cores), 45 minutes at ss_cold | every decision of the decision testbench agrees with the 50 ps reference at tt, ss_cold and ff_hot; within 2 cu of the 1 ns run in 30 windows at +0.7 of half FS at the three corners and at -0.7 at ff_hot, with no bit changed inside its window and no late window |
+| 17 | as 16 with 0.5 ns over each comparator clock while the latches integrate and 0.2 ns only while a latch regenerates (production, commit 104dd70) | 485 to 505 at tt, 580 to 600 at ss_cold, 485 to 490 at ff_hot (34 clocks of the solver testbench) | 11.2 s a clock at tt, 12.8 s at ss_cold and 11.1 s at ff_hot with seven other runs on the eight cores (34 clocks in 379, 434 and 376 s) | every decision of the decision testbench agrees with the 50 ps reference at tt, ss_cold and ff_hot; within 2 cu of the fine run in 30 windows at the three corners and three inputs, with no bit changed inside its window and no late window |
 
 Alone on the same machine, the fourteen clocks of attempt 5 at tt and 0.0 took 643 s (46 s a clock, 18 327 time points and 53 401 iterations). ngspice's own account of a six-clock run puts 56% of the time into loading the devices (4471 circuit equations), 24% into factoring the matrix and 9% into solving it.
 
