@@ -15,18 +15,18 @@ nap-sturdy is a microwatt delta-sigma ADC core for rail and current-sense teleme
 
 ## Results
 
-The figures below come from the `signoff run` of a fresh-clone `.ci/run` on commit 54fe741, whose circuits, model, decimator and solver settings are those of this release (the later commits change documents only). Each gives the worst case over the corners, inputs, RC scales and mismatch samples of its row. The residue array and comp_pre are simulated from their extracted layouts, every other block from its schematic (transistor level, estimated wire loads). The datasheet, `doc/datasheet.md`, gives every row with its margin, and the power and noise of each block.
+The figures below come from the `signoff run` of a fresh-clone `.ci/run` on commit d29ed7d, whose circuits, model, decimator and solver settings are those of this release (the later commits change documents, the sine's time-out and the pending list only). Each gives the worst case over the corners, inputs, RC scales and mismatch samples of its row. The residue array and comp_pre are simulated from their extracted layouts, every other block from its schematic (transistor level, estimated wire loads). The datasheet, `doc/datasheet.md`, gives every row with its margin, and the power and noise of each block.
 
 | row | limit | result | where | state |
 |---|---|---|---|---|
 | stf2_error, extracted array and comp_pre, ten mismatch samples | 2% | 0.24% | ss_cold, sample 5 | met |
-| dc_code, DC code error after 100 clocks from reset | 1% FS | 0.10% FS (the same at ff_hot and -0.7, 0.00% FS in the other seven runs, no latched bit changed inside its window and no late step window) | ss_cold, -0.7 of half FS | met |
+| dc_code, DC code error after 100 clocks from reset | 1% FS | 0.10% FS (0.00% FS in the other eight runs, no latched bit changed inside its window and no late step window) | ff_hot, -0.7 of half FS | met |
 | power, analog with reference current | 40 uW | 24.56 uW (24.46 to 24.56 over the three inputs) | tt, 1.8 V, 27 C, +0.7 of half FS | met |
 | power_stretch | 25 uW | 24.56 uW | tt | stretch, met |
 | noise, input-referred 10 Hz to 2 kHz, .noise estimate | 70 uVrms | 15.0 uVrms | ss_cold process and supply, 27 C | met |
 | sndr, model at -3 dBFS and 1 kHz, RC x 0.8 to 1.2, three mismatch samples | 68 dB | 68.83 dB (68.8 to 87.1 over the 27 runs) | ss_cold, RC x 1.2, sample 3 | met |
 | sndr_stretch | 74 dB | 68.83 dB | ss_cold, RC x 1.2, sample 3 | stretch, missed |
-| model_agreement, model against transistors on the dc_code runs | 0.5% FS | 0.10% FS (the same at ff_hot and -0.7, 0.00% FS in the other seven runs) | ss_cold, -0.7 of half FS | met |
+| model_agreement, model against transistors on the dc_code runs | 0.5% FS | 0.10% FS (0.00% FS in the other eight runs) | ff_hot, -0.7 of half FS | met |
 | stability_ota1, phase margin | 45 deg | 75.4 deg | ff_hot | met |
 | stability_ota2 | 45 deg | 55.6 deg | ff_hot | met |
 | stability_cm1, Tian probe in the CMFB path | 45 deg | 61.3 deg | ss_cold | met |
@@ -38,11 +38,12 @@ The figures below come from the `signoff run` of a fresh-clone `.ci/run` on comm
 | flow setup slack, slow and fast, 5% derate | 0 ns | 3870.0 and 3882.3 ns | | met |
 | flow hold slack, slow and fast, 5% derate | 0 ns | 0.118 and 0.091 ns | | met |
 | decision_margin (project row), last decision to a 45% duty CLK fall | 0.5 us | 1.106 us | ss_cold | met |
-| function_typ, function_corners | 1% FS | not measured in the sign-off, whose time the sine run does not fit yet (about an hour of one core at tt and 75 minutes at ss_cold, estimated from the time points a clock); 0.15% FS at tt in a design run outside it with the former solver settings and the 259-clock sine (`make typ` on commit 7653264, schematic with the extracted array and comp_pre, same circuits), not run at ss_cold and ff_hot | tt | open |
+| function_typ, sine run from reset, sinc3 of the code against sinc3 of the input | 1% FS | 0.161% FS (no latched bit changed inside its window, no late step window) | tt | met |
+| function_corners | 1% FS | 0.237% FS (0.161% at tt, 0.114% at ff_hot); the run at ss_cold took 59 minutes and the whole `.ci/run` 121 against 120, so the sine's time-out is now 55 minutes and the run at ss_cold stops short | ss_cold | open, listed |
 
 In that run the inverted CMFB sense in OTA1 fails stability_cm1 and the comb stage off by one fails logic_bench, as they must. The third planted fault, a DAC element with its ground-side Ru drawn 301 um long instead of 3010 um, is not caught cleanly. It brings sndr down to 10.6 to 35.8 dB in 15 of its 27 runs, but in the other 12 the block simulations cannot hold the loop filter's operating point for the noise estimate, and the model testbench stops without a figure. The sign-off counts that as a crash, so the fault stands in `signoff/pending`.
 
-The sign-off notes that the operating point of the dc run at ss_cold and 0.0 of half FS converged only through ngspice's transient fallback. RST_N holds the integrators shorted and c at -1 for the first three clocks, so that run also starts from a known state, and its code error is 0.00% FS.
+The sign-off notes that the operating points of the dc run at ss_cold and 0.0 of half FS and of the sine run at ss_cold converged only through ngspice's transient fallback. RST_N holds the integrators shorted and c at -1 for the first three clocks, so those runs also start from a known state; the dc run's code error is 0.00% FS and the sine's track error 0.237% FS.
 
 The DC code holds beyond the three inputs of the specification. At tt, -0.9 of half FS reads 0.00% FS and +0.9 reads 0.10% FS (24.55 uW), with no latched bit changed inside its window (`signoff sim benches/design.toml dc --corner tt --samples 0 --at dc_input=-0.9,0.9` on commit 7653264, extracted array and comp_pre).
 
@@ -52,7 +53,7 @@ OTA1's own input noise is 6.98 uVrms at worst (its own flicker and thermal limit
 
 The drawn core has its own configuration, `signoff/core.toml`, which checks DRC, LVS and extraction of residue_array and comp_pre and runs the core testbench on the extracted netlists. Its row core_stf2 reads 0.68% at worst of ten samples at each of tt, ss_cold and ff_hot in that run (ff_hot, sample 4), and its planted fault (an open array unit) fails LVS as it must. The extracted wiring adds about 58 fF to each top plate.
 
-Each whole-modulator run is void when any latched bit (HI, LO, T0 to T6) crosses its logic threshold later than 20 ns after the CLK fall that opens its DAC window, or when a phase edge (ELD, CK1, V1EN, CK2) arrives before the solver's step guard has turned fine. The dc and sine measurements then print only `code_flips` and `late_windows` and fail. The production solver settings (trapezoidal integration, trtol 2, a 40 ns bound, the KLU matrix solver, and a step guard that follows the quantizer's own phases and bounds the step through a Verilog-A `$bound_step` device, at 10 ns while the phases run, 1 ns over each logic edge and 0.2 ns over each comparator decision) and their checks against a fine step are in `doc/solver_settings.md`, and the crossed corners are in `doc/corners.md`.
+Each whole-modulator run is void when any latched bit (HI, LO, T0 to T6) crosses its logic threshold later than 20 ns after the CLK fall that opens its DAC window, or when a phase edge (ELD, CK1, V1EN, CK2) arrives before the solver's step guard has turned fine. The dc and sine measurements then print only `code_flips` and `late_windows` and fail. The production solver settings (trapezoidal integration, trtol 2, an 80 ns bound, the KLU matrix solver, and a step guard that follows the quantizer's own phases and bounds the step through a Verilog-A `$bound_step` device, at 10 ns while the phases run, 1 ns over each logic edge, 0.5 ns over each comparator clock while the latches integrate and 0.2 ns while a latch regenerates) and their checks against a fine step are in `doc/solver_settings.md`, and the crossed corners are in `doc/corners.md`.
 
 ## Getting started
 
@@ -76,7 +77,7 @@ It installs what the build needs (libopenblas-dev, and numpy, scipy, pytest and 
 | `make logic` | the decimator against its reference under Verilator and Icarus, and the reset test |
 | `make flow` | the decimator through the stock OpenROAD flow on sky130hd, with the slacks at the slow and fast corners |
 
-The design-time targets use `benches/design.toml`, which adds the crossed corners and the design-time testbenches to the sign-off configuration. Their runs are long (about 20 s a whole-modulator clock at tt with the machine shared), and the sign-off does not repeat them.
+The design-time targets use `benches/design.toml`, which adds the crossed corners and the design-time testbenches to the sign-off configuration. Their runs are long (about 14 s a whole-modulator clock at tt with the machine full), and the sign-off does not repeat them.
 
 ## Ports
 
@@ -123,14 +124,14 @@ Design failures met on the way, with their causes and fixes, are in `doc/design_
 
 ## Simulation cost
 
-The whole modulator has 723 MOSFETs and 4471 circuit equations. With the production solver settings a clock takes about 570 time points at tt, 740 at ss_cold and 535 at ff_hot (34 clocks of the solver testbench on commit 07f2be9), against about 800 at tt with the former XSPICE guard. About 90 of them at tt and 180 at ss_cold go into the 0.2 ns steps over the comparator decisions (see `doc/solver_settings.md`). In the fresh-clone `.ci/run` on commit 54fe741, with four design-time simulations sharing the eight cores for its first 90 minutes, each dc run took 35 minutes at tt and ff_hot and 45 minutes at ss_cold (about 20 s a clock at tt), the sign-off of the core 2.4 minutes, that of the modulator 97.5 minutes (80 for its rows, 17 for its planted faults) and the whole `.ci/run` 103 minutes, with 428 processor-minutes in all. This misses the target of 3 s a clock, 20 minutes for the longest run and 90 minutes for the whole `.ci/run`, and each attempt is in `doc/attempts/speed.md`. The sine run of 222 windows would take about an hour of one core at tt and 75 minutes at ss_cold, and the sign-off starts its runs in the order of its rows, so the sine runs would start after the dc runs and the whole `.ci/run` would pass 120 minutes. The sine testbench therefore still runs outside the sign-off (`make typ`), and the function rows stand in `signoff/pending`.
+The whole modulator has 723 MOSFETs and 4471 circuit equations. With the production solver settings a clock takes 440 to 460 time points at tt, 546 to 561 at ss_cold and 438 to 448 at ff_hot (34 clocks of the solver testbench at three inputs, commit d29ed7d), against about 570, 740 and 535 with 0.2 ns over the whole of each comparator window and about 800 at tt with the former XSPICE guard (see `doc/solver_settings.md`). In the fresh-clone `.ci/run` on commit d29ed7d, alone on the eight cores, a dc run took 25 minutes at tt and ff_hot and 29 at ss_cold (about 14 and 16 s a clock with eight runs on the machine), a sine run 51 minutes at tt and ff_hot and 59 at ss_cold, the sign-off of the core 2.5 minutes, that of the modulator 115.7 minutes (98.3 for its rows, 17.3 for its planted faults) and the whole `.ci/run` 121.7 minutes, with 576 processor-minutes in all. The sign-off starts its runs in the order of its rows, so the sine runs started 39 minutes in, after the dc and model runs, and only two of the eight workers ran the 27 model runs of the DAC fault. This misses the target of 3 s a clock, 20 minutes for the longest run and 90 minutes for the whole `.ci/run`, and passes the 120 minutes that `.ci/run` has, so the sine's time-out is now 55 minutes: the runs at tt and ff_hot fit it, the run at ss_cold stops short, and function_corners stands in `signoff/pending` until a clock at ss_cold is about 8% cheaper. Each attempt is in `doc/attempts/speed.md`.
 
 ## Testbenches
 
 | bench | what it runs | figures |
 |---|---|---|
 | dc | whole modulator from reset, DC input, 100 clocks | code_error_pct, analog_uw, mean_v1, mean_v2, mean_c, code_flips, late_windows |
-| sine (design) | whole modulator from reset, 1 kHz at -3 dBFS, 222 DAC windows from the trough to the crest of the tone | track_error_pct at every clock, code_flips, late_windows |
+| sine | whole modulator from reset, 1 kHz at -3 dBFS, 222 DAC windows from the trough to the crest of the tone | track_error_pct at every clock, code_flips, late_windows |
 | stf2 | quantizer, array and flash, y driven by OTA2 with R2, C2 and Rz, residue steps against the ladder | gain_error_pct |
 | noise | .noise of the loop filter, DACs quiescent | input_uvrms, ota1_input_uvrms, ru_noise_ratio |
 | stability | loop gain of both integrators and both common-mode loops (Tian probes in the CMFB sense paths), VCM from the ladder, at balance and +-0.25 V a side | pm_ota1_deg, pm_ota2_deg, pm_cm1_deg, pm_cm2_deg, ota1_offset_mv, ota1_a0_db |

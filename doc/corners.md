@@ -28,22 +28,25 @@ All figures are from the schematic, except stf2 and timing, which simulate the r
 
 The start-up current stays within its window at every crossed corner (0.85 to 1.27 uA), and the start-up device draws at most 6 pA once the bias has settled.
 
-The timing testbench, with the production solver settings, finds every decision at the eight corners. The last decision ends 0.39 us (ff_hot_low) to 0.66 us (ss_hot_low) after the CLK rise, and CK2 comes 382 to 650 ns after it. With the earlier breakpoint windows at fixed delays the same testbench had printed no margin at ff_hot_rc_high and fs_hot and 0.37 us at fs_cold, because the clocks there fell outside the windows and the decisions froze; that was the solver, as the runs with the guard show (1.125, 1.217 and 1.255 us).
+The timing testbench, with the production solver settings, finds every decision at the eight corners. The margin reads 1.101 us at ss_hot_low, 1.125 at ff_hot_rc_high, 1.217 at fs_hot, 1.255 at fs_cold, 1.296 at sf_hot, 1.325 at sf_cold, 1.360 at ss_cold_rc_low and 1.372 at ff_hot_low, against 1.282 at tt in the same run. With the earlier breakpoint windows at fixed delays the same testbench had printed no margin at ff_hot_rc_high and fs_hot and 0.37 us at fs_cold, because the clocks there fell outside the windows and the decisions froze; that was the solver.
 
-The decision testbench ran at five of the crossed corners (`signoff sim benches/design.toml decision --samples 0` on commit 7c04ee5, extracted comp_pre, schematic comp_sa). comp_pre decides +1 at every negative input, as at the sign-off corners (its offset is above 1 mV, see the design notes), and comp_sa decides every sign right in the 50 ps reference.
+The decision testbench ran at the eight crossed corners with the production settings (extracted comp_pre, schematic comp_sa). At fs_hot, fs_cold, sf_cold and ss_cold_rc_low it ran whole, with its 50 ps half; at the other four its production half alone was run, and at ss_hot_low, ff_hot_low and ff_hot_rc_high it is compared with the 50 ps decisions of the run on commit 7c04ee5 (comp_sa right at every input, comp_pre +1 at every input), which no guard reaches. sf_hot has no 50 ps run. comp_sa decides every sign right at all eight corners. comp_pre decides +1 at every negative input at the hot corners, as at tt and ff_hot, and -1 mV right at the three cold ones in the production half, because the drawn comp_pre has an input offset near 1 mV (see the design notes, "Drawn comp_pre decided high at -1 mV").
 
-| corner | decisions that differ between the settings | slowest decision, production / 50 ps |
+| corner | decisions that differ from the 50 ps reference | slowest decision, production / 50 ps |
 |---|---|---|
-| ss_hot_low | 0 | 24.8 / 24.7 ns |
-| ff_hot_low | 0 | 18.9 / 18.8 ns |
-| fs_cold | 0 | 20.8 / 21.5 ns |
-| fs_hot | 1 (comp_sa at -10 uV) | 14.0 / 14.0 ns |
-| ff_hot_rc_high | 0 | 10.6 / 10.6 ns |
+| ss_hot_low | 0 (recorded reference) | 24.8 / 24.7 ns |
+| ff_hot_low | 0 (recorded reference) | 18.9 / 18.8 ns |
+| sf_cold | 0 | 21.1 / 21.2 ns |
+| sf_hot | no reference | 17.3 ns / not run |
+| fs_cold | 1 (comp_pre at -1 mV) | 20.7 / 21.5 ns |
+| fs_hot | 0 | 14.0 / 14.0 ns |
+| ss_cold_rc_low | 0 | 41.3 / 41.4 ns |
+| ff_hot_rc_high | 0 (recorded reference) | 10.7 / 10.6 ns |
 
-At fs_hot the production settings decide comp_sa +1 at -10 uV, where the 50 ps reference decides -1. The production step with Sparse 1.3 in place of KLU also decides -1, so the matrix solver's rounding moves that decision, not the step. A 10 uV input lies far below Newton's convergence tolerance on the comparator's input nodes (reltol 1e-3 of 0.45 V), so both solutions are within tolerance, and in the loop such a decision is worth 0.0005 cu. The case is listed in `signoff/pending`. The dc testbench was not run at the crossed corners, because a dc run takes 40 to 70 minutes at each corner.
+At fs_cold the production settings decide comp_pre -1 at -1 mV, where the 50 ps reference decides +1, and so does the former setting with 0.2 ns over the whole comparator window. That decision takes 20.7 ns, against 16 ns at every other input of the same run, so -1 mV lies close to comp_pre's own threshold at that corner, where microvolts of integration error decide; the 0.5 ns steps before the latch regenerates move it. The case is listed in `signoff/pending` (`decision_fs_cold`). With the former XSPICE guard the failing case had been comp_sa at -10 uV at fs_hot, which the 50 ps reference and Sparse 1.3 decided -1 and KLU +1; the present settings decide it -1. The dc testbench was not run at the crossed corners.
 
 ## Runs
 
-The stability, startup and noise figures come from one `signoff sim` run of `benches/design.toml` over the eight corners (5 minutes on three cores), before the comparators were last changed; none of these testbenches contains a comparator. The timing and stf2 figures come from `signoff sim benches/design.toml timing --samples 0` and `signoff sim benches/design.toml stf2 --samples 2` over the eight corners on commit 7c04ee5, with the production solver settings (40 ns bound, KLU and the step guard with its sequence window), the final comparator and quantizer timing schematics and the drawn array and comp_pre. The margins of all eight corners and the worst stf2 figure are those of the former guard (10 ns bound, Sparse 1.3, no sequence window) to the digits shown.
+The stability, startup and noise figures come from one `signoff sim` run of `benches/design.toml` over the eight corners (5 minutes on three cores), before the comparators were last changed; none of these testbenches contains a comparator. On commit 7c04ee5, with the former XSPICE guard, the timing and stf2 testbenches gave the same worst figures to the digits shown.
 
-The timing, stf2 and decision runs above used the former step guard, whose XSPICE oscillator set breakpoints over the decisions (see the solver settings, "Earlier settings"). None of them has been repeated with the bound-step guard of the present settings. The stability, startup and noise testbenches hold no comparator and run without the guard.
+The timing and decision figures above come from the present step guard: `signoff sim benches/design.toml timing --samples 0` over tt and the eight corners and `signoff sim benches/design.toml decision --samples 0` at fs_hot, fs_cold, sf_cold and ss_cold_rc_low, both on the sources of commit 104dd70, and the decision testbench's production half alone at the other four corners with the same guard. The stf2 figures come from `signoff sim benches/design.toml stf2 --samples 2` over the eight corners on commit d29ed7d (0.213% at worst, at ss_cold_rc_low sample 1, as with the former guards). The stability, startup and noise testbenches hold no comparator and run without the guard.

@@ -27,20 +27,20 @@ The decimator takes c on every CLK fall, which is the code latched at the fall b
 
 ## Specification
 
-The table holds every row of the specification, with the worst case over its corners, inputs, RC scales and mismatch samples. The sign-off corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 105 C, resistors and capacitors low). The source is the model (SystemVerilog real-number model with block parameters simulated at the same corner and mismatch sample), the schematic (transistors with estimated wire loads) or extracted (the drawn residue array and comp_pre from their layouts, every other block from its schematic). Every figure below comes from one run, the `signoff run` of a fresh-clone `.ci/run` on commit 54fe741, unless the row names another. Its solver settings are those of the solver settings document, and every figure of the table is that of the earlier run on commit f57091e with the former settings within one in the last digit shown, while the worst dc_code case is now shared by ss_cold and ff_hot at the same value.
+The table holds every row of the specification, with the worst case over its corners, inputs, RC scales and mismatch samples. The sign-off corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 105 C, resistors and capacitors low). The source is the model (SystemVerilog real-number model with block parameters simulated at the same corner and mismatch sample), the schematic (transistors with estimated wire loads) or extracted (the drawn residue array and comp_pre from their layouts, every other block from its schematic). Every figure below comes from one run, the `signoff run` of a fresh-clone `.ci/run` on commit d29ed7d, unless the row names another. Its solver settings are those of the solver settings document; every figure of the table is that of the run on commit 54fe741 with the former step guard within one in the last digit shown, except that the dc_code case at ss_cold and -0.7, which read 0.104% FS there, now reads 0.00% FS.
 
 | row | limit | result | margin | worst case | source |
 |---|---|---|---|---|---|
-| stf2_error, \|STF2 - 1\| with mismatch | at most 2% | 0.238% | 1.76% | ss_cold, sample 5 of 10 | extracted core (stf2 testbench, y from OTA2) |
-| dc_code, code after 100 clocks at -0.7, 0 and +0.7 of half FS | at most 1% FS | 0.104% FS | 0.90% FS | ss_cold and ff_hot, -0.7 | extracted |
+| stf2_error, \|STF2 - 1\| with mismatch | at most 2% | 0.237% | 1.76% | ss_cold, sample 5 of 10 | extracted core (stf2 testbench, y from OTA2) |
+| dc_code, code after 100 clocks at -0.7, 0 and +0.7 of half FS | at most 1% FS | 0.104% FS | 0.90% FS | ff_hot, -0.7 | extracted |
 | noise, 10 Hz to 2 kHz at 27 and 105 C | at most 70 uVrms | 15.0 uVrms | 55.0 uVrms | ss_cold, 27 C | schematic, .noise estimate |
 | power at 1.8 V and 27 C | at most 40 uW | 24.56 uW | 15.44 uW | tt, +0.7 | extracted |
 | sndr at -3 dBFS and 1 kHz, RC x 0.8, 1.0 and 1.2, three samples | at least 68 dB | 68.83 dB | 0.83 dB | ss_cold, RC x 1.2, sample 3 | model |
-| model_agreement, model against transistors on the dc_code runs | at most 0.5% FS | 0.104% FS | 0.40% FS | ss_cold and ff_hot, -0.7 | model and extracted |
+| model_agreement, model against transistors on the dc_code runs | at most 0.5% FS | 0.104% FS | 0.40% FS | ff_hot, -0.7 | model and extracted |
 | sndr_stretch | at least 74 dB | 68.83 dB | missed by 5.17 dB | ss_cold, RC x 1.2, sample 3 | model (stretch) |
 | power_stretch | at most 25 uW | 24.56 uW | 0.44 uW | tt, +0.7 | extracted (stretch) |
-| function_typ, sine run, sinc3 of the code against sinc3 of the input | at most 1% FS | 0.154% FS | 0.85% FS | tt | extracted, design run `make typ` on commit 7653264, outside the sign-off |
-| function_corners | at most 1% FS | not measured | | ss_cold and ff_hot not run | |
+| function_typ, sine run, sinc3 of the code against sinc3 of the input | at most 1% FS | 0.161% FS | 0.84% FS | tt | extracted |
+| function_corners | at most 1% FS | 0.237% FS (listed: the run at ss_cold took 59 minutes, and the sign-off's time-out is now 55) | 0.76% FS | ss_cold | extracted |
 | stability_ota1, phase margin | at least 45 deg | 75.4 deg | 30.4 deg | ff_hot | schematic |
 | stability_ota2 | at least 45 deg | 55.6 deg | 10.6 deg | ff_hot | schematic |
 | stability_cm1, OTA1 common-mode loops | at least 45 deg | 61.3 deg | 16.3 deg | ss_cold | schematic |
@@ -124,7 +124,7 @@ STF2 error over the sign-off corners and ten mismatch samples each, extracted co
 
 ![STF2 over corners and samples](stf2_corners.png)
 
-The whole modulator on transistors with a 1 kHz sine at -3 dBFS at tt: the sinc3-decimated code against the same filter on the input (`make typ` on commit 7653264, schematic with the extracted array and comp_pre, `scripts/plot_sine.py`). The worst sample differs by 0.154% FS.
+The whole modulator on transistors with a 1 kHz sine at -3 dBFS at tt: the sinc3-decimated code against the same filter on the input, at every clock from the tone's trough to its crest (the sign-off run on commit d29ed7d named above, schematic with the extracted array and comp_pre, `scripts/plot_sine.py`). The worst output differs by 0.161% FS.
 
 ![Sine run on transistors](sine_tt.png)
 
@@ -136,9 +136,9 @@ The drawn core, residue array and both comp_pre (`layout/core.tcl`, `scripts/plo
 
 These are listed in `signoff/pending`, and no release is cut while a binding one stands.
 
-- The sine run of the whole modulator on transistors (222 clocks) would take about an hour of one core at tt and 75 minutes at ss_cold, which the CI run does not hold yet, so function_typ and function_corners are measured outside the sign-off, at tt only so far and with the former solver settings.
+- The sine run of the whole modulator on transistors (222 clocks) met function_corners at every corner in the sign-off run on commit d29ed7d, but the run at ss_cold took 59 minutes and the whole CI run 121 against 120, so the sine's time-out is now 55 minutes and function_corners is listed until a clock at ss_cold is about 8% cheaper.
 - The whole-modulator mismatch runs (`make mc`) have not been run.
-- A whole-modulator clock takes about 570 time points at tt (about 20 s with the machine shared) against a target of 3 s.
-- At the crossed corner fs_hot, one comp_sa decision at -10 uV differed between the former solver settings and the fine-step reference; it has not been rerun with the present settings.
+- A whole-modulator clock takes about 450 time points at tt (about 14 s with the machine full) against a target of 3 s.
+- At the crossed corner fs_cold, the comp_pre decision at -1 mV, which lies close to that comparator's own threshold there, differs between the present solver settings and the 50 ps reference.
 - The model takes up to 25 clocks to recover from its integrator rails, against 20.
 - The planted fault of a DAC element drawn with a wrong length lowers the model's SNDR to 10.6 to 35.8 dB where the block simulations finish, but in 12 of its 27 runs they cannot hold the loop filter's operating point for the noise estimate, so the sign-off does not count it as caught.

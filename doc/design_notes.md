@@ -132,3 +132,6 @@ With the bound-step guard at 0.5 ns over the decisions, the decision testbench d
 ## Fine steps over the whole comparator window cost most at ss_cold
 With 0.2 ns over the whole of each comparator window, a clock at ss_cold took about 740 time points, 350 of them inside the two windows, because there the comparators take up to 42 ns to decide. Most of that time the latch only integrates: its outputs rise together from the reset level for about 8 ns at ss_cold before the cross-coupled pair turns on, and that phase has no growing mode for a long step to turn over. The guard now reads each latch's common level and holds 0.2 ns only while the outputs stand above 15% of the supply and have not parted by 60%, and 0.5 ns over the rest of the window. The decision testbench decides every sign as the 50 ps reference does at the three corners, and a clock at ss_cold takes about 590 time points.
 
+## trtol 3 took the previous sign at fs_hot
+With the comparator windows stepped at 0.5 ns while the latches integrate, trtol 3 kept the solver comparison within 2 cu at the four points run and cut a clock to about 430 time points, but in the decision testbench at the crossed corner fs_hot it decided comp_sa -1 at +10 uV and +1 at -1 mV, each time the sign of the cycle before, as 0.5 ns steps had done at tt. The looser truncation-error control let a longer step into the regeneration. The production settings keep trtol 2, at which fs_hot decides every sign as its 50 ps reference does.
+

@@ -1,6 +1,6 @@
 # Solver settings of the whole-modulator testbenches
 
-The whole-modulator testbenches (dc, sine, overload and solver) and the quantizer testbenches (timing, decision, stf2 and power) run with trapezoidal integration, a 40 ns maximum step, trtol 2, the KLU matrix solver and the step guard of `benches/step_guard.inc`. The comparators carry no device that serves the solver. The noise testbench keeps Sparse 1.3, because KLU breaks `.noise`.
+The whole-modulator testbenches (dc, sine, overload and solver) and the quantizer testbenches (timing, decision, stf2 and power) run with trapezoidal integration, a maximum step of 80 ns (whole modulator) or 40 ns (quantizer), trtol 2, the KLU matrix solver and the step guard of `benches/step_guard.inc`. The comparators carry no device that serves the solver. The noise testbench keeps Sparse 1.3, because KLU breaks `.noise`.
 
 ## The step guard
 
@@ -18,7 +18,7 @@ The guard bounds the step only where it must. Controlled sources read the quanti
 
 A StrongARM of the quantizer (PMOS input pair, outputs reset low) integrates first: its tail charges both outputs together, and only once they pass the threshold of its cross-coupled NMOS pair does it regenerate, with a time constant of about 0.2 ns at tt and ff_hot and 1.5 ns at ss_cold (read from the separation's growth in the decision testbench). Trapezoidal integration turns that growing mode into one that changes sign each step once the step passes about twice the time constant, so the regeneration needs the 0.2 ns bound; while the outputs only rise together there is no growing mode, and 0.5 ns holds (see "Decisions against a 50 ps step"). In the decision testbench at ss_cold comp_sa integrates for about 8 ns and regenerates for about 9 ns; at tt about 1.5 and 1.5 ns.
 
-A window shuts about 1.5 ns after its phase has settled (ELD high; V1EN high with the neutral gate V1ENB low) or after every comparator on it holds a latch separation of 60% of VDD. A comparator that never decides keeps its window open. Because the windows follow the circuit's own phases, they hold at every corner, for every input and with mismatch. Outside the windows, from the flash decisions to the next CLK rise, the loop filter only integrates, and truncation-error control sets the step up to the 40 ns bound. The sequence window is what allows the 40 ns bound: without it a long step can pass over the whole fall of an inverter output, so the coarse window never opens and the fine one opens late.
+A window shuts about 1.5 ns after its phase has settled (ELD high; V1EN high with the neutral gate V1ENB low) or after every comparator on it holds a latch separation of 60% of VDD. A comparator that never decides keeps its window open. Because the windows follow the circuit's own phases, they hold at every corner, for every input and with mismatch. Outside the windows, from the flash decisions to the next CLK rise, the loop filter only integrates, and truncation-error control sets the step up to the testbench's bound (80 ns for the whole modulator). Between the phases and the CLK fall the step stays at that bound: at 40 ns that part took about 90 of the 410 accepted time points of a clock at tt. The sequence window is what allows a long bound: without it a long step can pass over the whole fall of an inverter output, so the coarse window never opens and the fine one opens late.
 
 A bound takes effect from the step after the one that raised the level. Every whole-modulator testbench therefore saves the window level and the four phases, and its post script reads the level at the last time point before each rising edge of ELD, V1EN (at least the logic level), CK1 and CK2 (at least the comparator-clock level). It prints the count as `late_windows`, and a run with any late window is void, as is a run with a latched bit changed inside its DAC window (`code_flips`).
 
@@ -43,6 +43,8 @@ The production settings (0.5 ns over the comparator clocks, 0.2 ns over the rege
 | ff_hot | +0.7 | 4 | 2 cu | 0 / 0 | 0 / 0 | 16 596 / 164 475 |
 
 The fine run at tt and +0.7 gives the 30 codes of the former guard's 1 ns run (+1 +5 +7 +11 +11 +13 +13 +15 +13 +11 +11 +11 +9 +11 +11 +9 +11 +11 +9 +11 +11 +11 +9 +11 +11 +11 +9 +11 +11 +11). Each difference is a code 2 cu off, returned by one of the opposite sign within two windows, so the running sum never departs from the fine run by more than 2 cu. The production halves took 376 to 434 s with seven other simulations on the eight cores and 515 to 658 s with ten, and the fine halves 2490 to 2650 s (five of them together, with three to six other runs) and 4540 to 4780 s (beside a `.ci/run`), so the times compare only roughly.
+
+With the maximum step outside the windows raised from 40 to 80 ns (commit d29ed7d, the production setting), the production halves were run again at the nine points (`signoff sim` of the production half alone, nine runs on the eight cores, 505 to 607 s each) and compared with the same fine halves: the codes differ in 2, 0 and 0 windows at tt (-0.7, 0, +0.7), 12, 0 and 10 at ss_cold and 4, 4 and 4 at ff_hot, the running difference stays within 2 cu at every point, and no run has a flip or a late window. A clock takes 440 to 459 time points at tt, 546 to 561 at ss_cold and 438 to 448 at ff_hot, 6 to 9% fewer than at 40 ns. The table above is the 40 ns run.
 
 With a decision bound of 0.2 ns over the whole of each comparator window (commit 07f2be9, trtol 2) the same comparison had run at +0.7 at the three corners and at ff_hot and -0.7: within 2 cu with 4, 10, 6 and 4 codes differing, no flip and no late window, with 19 450, 25 195, 18 205 and 18 183 time points in the production half.
 
@@ -81,7 +83,7 @@ The production settings step a comparator window at 0.5 ns until a latch's outpu
 
 ## Choice of trtol
 
-Without XSPICE devices ngspice keeps its default trtol of 7, which moved codes already in twelve clocks at tt (see `doc/attempts/speed.md`). trtol 4 ran 4 cu away from the reference at ff_hot and -0.7 and +0.7 of half FS, in the first windows after the reset release. trtol 2 holds at every point of the comparison. With the 0.5 ns decision bound it took about 480 time points a clock at tt and ff_hot and 560 at ss_cold, and trtol 1 about 620 and 690. With 0.2 ns over the whole of each comparator window a clock at trtol 2 took about 570 time points at tt, 740 at ss_cold and 535 at ff_hot, and with 0.2 ns only over the regenerating latches (production) it takes 485 to 505 at tt, 580 to 600 at ss_cold and 485 to 490 at ff_hot (34 clocks of the solver testbench on commit 104dd70), against about 800 at tt with the former XSPICE guard.
+Without XSPICE devices ngspice keeps its default trtol of 7, which moved codes already in twelve clocks at tt (see `doc/attempts/speed.md`). trtol 4 ran 4 cu away from the reference at ff_hot and -0.7 and +0.7 of half FS, in the first windows after the reset release. trtol 2 holds at every point of the comparison. trtol 3, tried with the present guard, kept four points of the comparison within 2 cu at about 430 time points a clock, but in the decision testbench at the crossed corner fs_hot it decided comp_sa -1 at +10 uV and +1 at -1 mV, the sign of the previous cycle, where trtol 2 and the 50 ps reference decide right, so it is not adopted. With the 0.5 ns decision bound it took about 480 time points a clock at tt and ff_hot and 560 at ss_cold, and trtol 1 about 620 and 690. With 0.2 ns over the whole of each comparator window a clock at trtol 2 took about 570 time points at tt, 740 at ss_cold and 535 at ff_hot, and with 0.2 ns only over the regenerating latches (production) it takes 485 to 505 at tt, 580 to 600 at ss_cold and 485 to 490 at ff_hot (34 clocks of the solver testbench on commit 104dd70), against about 800 at tt with the former XSPICE guard.
 
 ## Earlier settings
 

@@ -20,7 +20,9 @@ The target is 3 s per clock at tt, with the longest run under 20 minutes and the
 | 14 | as 12 with trtol 2 | 460 to 490 at tt and ff_hot, 545 to 560 at ss_cold | about a quarter more than attempt 12 in the same load | within 2 cu of the 1 ns run in 30 windows at the three corners and three inputs, but comp_sa decided against the 50 ps reference of the decision testbench in six of six cycles at tt and three at ff_hot, because 0.5 ns steps are too long for its regeneration |
 | 15 | as 12 with trtol 1 | 590 to 620 at tt and ff_hot, 660 to 690 at ss_cold | about 20% more than attempt 14 in the same load | within 2 cu of the 1 ns run at every point, and comp_sa still decided against the 50 ps reference in four cycles at tt and one at ff_hot |
 | 16 | as 14 with the decision bound at 0.2 ns | about 570 at tt, 740 at ss_cold and 535 at ff_hot (34 clocks of the solver testbench) | 20 s a clock at tt in the dc runs of the fresh-clone sign-off on commit 54fe741 (35 minutes for 103 clocks, twelve runs sharing the eight cores), 45 minutes at ss_cold | every decision of the decision testbench agrees with the 50 ps reference at tt, ss_cold and ff_hot; within 2 cu of the 1 ns run in 30 windows at +0.7 of half FS at the three corners and at -0.7 at ff_hot, with no bit changed inside its window and no late window |
-| 17 | as 16 with 0.5 ns over each comparator clock while the latches integrate and 0.2 ns only while a latch regenerates (production, commit 104dd70) | 485 to 505 at tt, 580 to 600 at ss_cold, 485 to 490 at ff_hot (34 clocks of the solver testbench) | 11.2 s a clock at tt, 12.8 s at ss_cold and 11.1 s at ff_hot with seven other runs on the eight cores (34 clocks in 379, 434 and 376 s) | every decision of the decision testbench agrees with the 50 ps reference at tt, ss_cold and ff_hot; within 2 cu of the fine run in 30 windows at the three corners and three inputs, with no bit changed inside its window and no late window |
+| 17 | as 16 with 0.5 ns over each comparator clock while the latches integrate and 0.2 ns only while a latch regenerates (commit 104dd70) | 485 to 505 at tt, 580 to 600 at ss_cold, 485 to 490 at ff_hot (34 clocks of the solver testbench) | 11.2 s a clock at tt, 12.8 s at ss_cold and 11.1 s at ff_hot with seven other runs on the eight cores (34 clocks in 379, 434 and 376 s) | every decision of the decision testbench agrees with the 50 ps reference at tt, ss_cold and ff_hot; within 2 cu of the fine run in 30 windows at the three corners and three inputs, with no bit changed inside its window and no late window |
+| 18 | as 17 with trtol 3 | about 430 at tt and ff_hot (four points of the solver testbench) | 398 to 467 s for 34 clocks with five to nine other runs | within 2 cu of the fine run at the four points run, but in the decision testbench at the crossed corner fs_hot comp_sa decided -1 at +10 uV and +1 at -1 mV, the sign of the previous cycle; not adopted |
+| 19 | as 17 with the maximum step outside the windows at 80 ns in place of 40 ns (production, commit d29ed7d) | 440 to 459 at tt, 546 to 561 at ss_cold, 438 to 448 at ff_hot (34 clocks of the solver testbench) | 505 to 607 s for 34 clocks, nine runs on the eight cores | within 2 cu of the fine run at the three corners and three inputs, no bit changed inside its window, no late window; the decisions are those of attempt 17, because the windows set the step there |
 
 Alone on the same machine, the fourteen clocks of attempt 5 at tt and 0.0 took 643 s (46 s a clock, 18 327 time points and 53 401 iterations). ngspice's own account of a six-clock run puts 56% of the time into loading the devices (4471 circuit equations), 24% into factoring the matrix and 9% into solving it.
 
@@ -30,4 +32,6 @@ The earlier design, whose StrongARMs were slowed with 76 fF latch loads, ran at 
 
 The target is missed. With attempt 10, the fresh-clone `signoff run` on commit 7653264 took 83 minutes in all, with four to six design-time simulations sharing the machine, and its longest runs (dc at ss_cold) 68 to 69 minutes. The sine run of 259 clocks at tt took 116 minutes in the same load, so the sine testbench runs outside the sign-off and the function rows are listed in `signoff/pending`.
 
-Attempts 12 to 16 replace the breakpoints by a bound from a Verilog-A device. Attempt 14 would have cut a clock to about 480 time points at tt, but its 0.5 ns steps are too long for comp_sa's regeneration at tt and ff_hot, which the oscillator guard's breakpoints had hidden (see "Flash decisions at 0.5 ns steps took the previous sign" in the design notes). Attempt 16, the production setting, steps the decisions at 0.2 ns and takes about 570 time points a clock at tt and 740 at ss_cold. In the fresh-clone `.ci/run` on commit 54fe741, with four design-time simulations sharing the eight cores, the dc runs took 35 minutes at tt and ff_hot and 45 minutes at ss_cold, against 53 to 69 minutes with attempt 10, and the whole `.ci/run` took 103 minutes (428 processor-minutes), of which the sign-off of the core took 2.4 minutes and that of the modulator 97.5. The sine run of 222 windows would take about an hour of one core at tt and 75 minutes at ss_cold, and the sign-off starts it after the dc runs, so it is not yet in the sign-off. Most of the remaining time points at ss_cold lie in the 0.2 ns decision windows, which the slow comparators there keep open for some 40 ns, although 0.5 ns decides right at that corner.
+Attempts 12 to 16 replace the breakpoints by a bound from a Verilog-A device. Attempt 14 would have cut a clock to about 480 time points at tt, but its 0.5 ns steps are too long for comp_sa's regeneration at tt and ff_hot, which the oscillator guard's breakpoints had hidden (see "Flash decisions at 0.5 ns steps took the previous sign" in the design notes). Attempt 16 steps the decisions at 0.2 ns and takes about 570 time points a clock at tt and 740 at ss_cold. In the fresh-clone `.ci/run` on commit 54fe741, with four design-time simulations sharing the eight cores, the dc runs took 35 minutes at tt and ff_hot and 45 minutes at ss_cold, against 53 to 69 minutes with attempt 10, and the whole `.ci/run` took 103 minutes (428 processor-minutes), of which the sign-off of the core took 2.4 minutes and that of the modulator 97.5. The sine run of 222 windows would take about an hour of one core at tt and 75 minutes at ss_cold, and the sign-off starts it after the dc runs, so it is not yet in the sign-off. Most of the remaining time points at ss_cold lie in the 0.2 ns decision windows, which the slow comparators there keep open for some 40 ns, although 0.5 ns decides right at that corner.
+
+Attempts 17 to 19 follow the latch itself. Attempt 17 holds 0.2 ns only while a latch regenerates, which takes about 13% of the time points off a clock at tt and 20% at ss_cold, and attempt 19 (the production setting) lets the step outside the windows grow to 80 ns, which takes another 6 to 9%. Attempt 18 is not adopted: trtol 3 took the previous sign at fs_hot. In the fresh-clone `.ci/run` on commit d29ed7d, alone on the machine, the dc runs took 25 minutes at tt and ff_hot and 29 at ss_cold, the sine runs 51 minutes at tt and ff_hot and 59 at ss_cold, and the whole `.ci/run` 121.7 minutes (576 processor-minutes): 6 minutes to build, test and sign off the core, 98.3 for the modulator's rows and 17.3 for its planted faults. The sine runs start 39 minutes in, because the sign-off starts runs in the order of the rows and the function rows come after dc_code and sndr, and the DAC fault's 27 model runs ran on two workers. A clock at ss_cold about 8% cheaper, or shorter fault runs, would bring the whole run inside 120 minutes with the sine's former time-out of 60 minutes.
