@@ -30,20 +30,20 @@ The start-up current stays within its window at every crossed corner (0.85 to 1.
 
 The timing testbench, with the production solver settings, finds every decision at the eight corners. The margin reads 1.101 us at ss_hot_low, 1.125 at ff_hot_rc_high, 1.217 at fs_hot, 1.255 at fs_cold, 1.296 at sf_hot, 1.325 at sf_cold, 1.360 at ss_cold_rc_low and 1.372 at ff_hot_low, against 1.282 at tt in the same run. With the earlier breakpoint windows at fixed delays the same testbench had printed no margin at ff_hot_rc_high and fs_hot and 0.37 us at fs_cold, because the clocks there fell outside the windows and the decisions froze; that was the solver.
 
-The decision testbench ran at the eight crossed corners with the production settings (extracted comp_pre, schematic comp_sa). At fs_hot, fs_cold, sf_cold and ss_cold_rc_low it ran whole, with its 50 ps half; at the other four its production half alone was run, and at ss_hot_low, ff_hot_low and ff_hot_rc_high it is compared with the 50 ps decisions of the run on commit 7c04ee5 (comp_sa right at every input, comp_pre +1 at every input), which no guard reaches. sf_hot has no 50 ps run. comp_sa decides every sign right at all eight corners. comp_pre decides +1 at every negative input at the hot corners, as at tt and ff_hot, and -1 mV right at the three cold ones in the production half, because the drawn comp_pre has an input offset near 1 mV (see the design notes, "Drawn comp_pre decided high at -1 mV").
+The decision testbench ran at the eight crossed corners with the production settings (extracted comp_pre, schematic comp_sa). At fs_hot, fs_cold, sf_cold and ss_cold_rc_low it ran whole, with its 50 ps half; at sf_hot it ran whole on commit dbd18cf, and at ss_hot_low, ff_hot_low and ff_hot_rc_high its production half alone was run and compared with the 50 ps decisions of the run on commit 7c04ee5 (comp_sa right at every input, comp_pre +1 at every input), which no guard reaches. comp_sa decides every sign right at all eight corners. comp_pre decides +1 at every negative input at the hot corners, as at tt and ff_hot, and -1 mV right at the three cold ones in the production half, because the drawn comp_pre has an input offset near 1 mV (see the design notes, "Drawn comp_pre decided high at -1 mV").
 
 | corner | decisions that differ from the 50 ps reference | slowest decision, production / 50 ps |
 |---|---|---|
 | ss_hot_low | 0 (recorded reference) | 24.8 / 24.7 ns |
 | ff_hot_low | 0 (recorded reference) | 18.9 / 18.8 ns |
 | sf_cold | 0 | 21.1 / 21.2 ns |
-| sf_hot | no reference | 17.3 ns / not run |
+| sf_hot | 0 | 17.3 / 17.3 ns |
 | fs_cold | 1 (comp_pre at -1 mV) | 20.7 / 21.5 ns |
 | fs_hot | 0 | 14.0 / 14.0 ns |
 | ss_cold_rc_low | 0 | 41.3 / 41.4 ns |
 | ff_hot_rc_high | 0 (recorded reference) | 10.7 / 10.6 ns |
 
-At fs_cold the production settings decide comp_pre -1 at -1 mV, where the 50 ps reference decides +1, and so does the former setting with 0.2 ns over the whole comparator window. That decision takes 20.7 ns, against 16 ns at every other input of the same run, so -1 mV lies close to comp_pre's own threshold at that corner, where microvolts of integration error decide; the 0.5 ns steps before the latch regenerates move it. The case is listed in `signoff/pending` (`decision_fs_cold`). With the former XSPICE guard the failing case had been comp_sa at -10 uV at fs_hot, which the 50 ps reference and Sparse 1.3 decided -1 and KLU +1; the present settings decide it -1. The dc testbench was not run at the crossed corners.
+At fs_cold the production settings decide comp_pre -1 at -1 mV, where the 50 ps reference decides +1, and so does the former setting with 0.2 ns over the whole comparator window. That decision takes 20.7 ns, against 16 ns at every other input of the same run, so -1 mV lies close to comp_pre's own threshold at that corner, where microvolts of integration error decide; the 0.5 ns steps before the latch regenerates move it. The case is listed in `signoff/pending` (`decision_fs_cold`). With the former XSPICE guard the failing case had been comp_sa at -10 uV at fs_hot, which the 50 ps reference and Sparse 1.3 decided -1 and KLU +1; the present settings decide it -1. The dc testbench ran at +0.7 of half FS at seven of the crossed corners (`signoff sim benches/design.toml dc --samples 0 --at dc_input=0.7` on commit dbd18cf, all but ff_hot_rc_high, schematic with the extracted array and comp_pre). The code error is 0.00% FS at all seven, with no latched bit changed inside its window and no late step window, and the model agrees within 0.104% FS (sf_hot). The analog power reads 22.2 to 29.9 uW (ff_hot_low), figured at 1.8 V whatever the run's supply; the power rows hold at tt only.
 
 ## Runs
 
