@@ -51,7 +51,7 @@ bdone_flash done_flash_raw 0 v=sstep(sep(v(f0x),v(f0y))-0.6)*sstep(sep(v(f1x),v(
 
 * regenerating: a latch whose outputs have risen together past 15% of the supply and have not
 * yet parted by 60% of it
-.func regen(a, b) {sstep((a+b)/(2*v(vdd))-0.15)*(1-sstep(abs(a-b)/v(vdd)-0.6))}
+.func regen(a, b) {sstep((a+b)/(2*v(vdd))-0.15)*(1-sstep(sep(a,b)-0.6))}
 bregen_pre regen_pre 0 v=1-(1-regen(v(hx),v(hy)))*(1-regen(v(lx),v(ly)))
 bregen_flash regen_flash 0 v=1-(1-regen(v(f0x),v(f0y)))*(1-regen(v(f1x),v(f1y)))*(1-regen(v(f2x),v(f2y)))
 + *(1-regen(v(f3x),v(f3y)))*(1-regen(v(f4x),v(f4y)))*(1-regen(v(f5x),v(f5y)))*(1-regen(v(f6x),v(f6y)))
