@@ -135,3 +135,6 @@ With 0.2 ns over the whole of each comparator window, a clock at ss_cold took ab
 ## trtol 3 took the previous sign at fs_hot
 With the comparator windows stepped at 0.5 ns while the latches integrate, trtol 3 kept the solver comparison within 2 cu at the four points run and cut a clock to about 430 time points, but in the decision testbench at the crossed corner fs_hot it decided comp_sa -1 at +10 uV and +1 at -1 mV, each time the sign of the cycle before, as 0.5 ns steps had done at tt. The looser truncation-error control let a longer step into the regeneration. The production settings keep trtol 2, at which fs_hot decides every sign as its 50 ps reference does.
 
+
+## comp_pre at fs_cold moved with the coarser integration step
+With 0.5 ns steps while the latches integrate, the decision testbench at the crossed corner fs_cold decided comp_pre -1 at -1 mV, where its 50 ps reference and the former 0.2 ns window decided +1. That decision took 20.7 ns against 16 ns at the other inputs, so -1 mV lies close to comp_pre's own threshold there (its offset is near 1 mV), where microvolts of integration error decide. comp_sa and every other decision agree at all eight crossed corners and at the sign-off corners, so the setting is kept and the case is listed in `signoff/pending` (`decision_fs_cold`); a bound scaled by the latch's own speed is the fix to try if it matters.
