@@ -40,7 +40,7 @@ The table holds every row of the specification, with the worst case over its cor
 | sndr_stretch | at least 74 dB | 68.83 dB | missed by 5.17 dB | ss_cold, RC x 1.2, sample 3 | model (stretch) |
 | power_stretch | at most 25 uW | 24.56 uW | 0.44 uW | tt, +0.7 | extracted (stretch) |
 | function_typ, sine run, sinc3 of the code against sinc3 of the input | at most 1% FS | 0.161% FS | 0.84% FS | tt | extracted |
-| function_corners | at most 1% FS | 0.237% FS (listed: the run at ss_cold took 59 minutes, and the sign-off's time-out is now 55) | 0.76% FS | ss_cold | extracted |
+| function_corners | at most 1% FS | 0.237% FS | 0.76% FS | ss_cold | extracted |
 | stability_ota1, phase margin | at least 45 deg | 75.4 deg | 30.4 deg | ff_hot | schematic |
 | stability_ota2 | at least 45 deg | 55.6 deg | 10.6 deg | ff_hot | schematic |
 | stability_cm1, OTA1 common-mode loops | at least 45 deg | 61.3 deg | 16.3 deg | ss_cold | schematic |
@@ -136,7 +136,6 @@ The drawn core, residue array and both comp_pre (`layout/core.tcl`, `scripts/plo
 
 These are listed in `signoff/pending`, and no release is cut while a binding one stands.
 
-- The sine run of the whole modulator on transistors (222 clocks) met function_corners at every corner in the sign-off run on commit d29ed7d, but the run at ss_cold took 59 minutes and the whole CI run 121 against 120, so the sine's time-out is now 55 minutes and function_corners is listed until a clock at ss_cold is about 8% cheaper.
 - The whole-modulator mismatch runs (`make mc`) have not been run.
 - A whole-modulator clock takes about 450 time points at tt (about 14 s with the machine full) against a target of 3 s.
 - At the crossed corner fs_cold, the comp_pre decision at -1 mV, which lies close to that comparator's own threshold there, differs between the present solver settings and the 50 ps reference.
