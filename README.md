@@ -15,7 +15,7 @@ nap-sturdy is a microwatt delta-sigma ADC core for rail and current-sense teleme
 
 ## Results
 
-The figures below come from the `signoff run` of a fresh-clone `.ci/run` on commit d29ed7d, whose circuits, model, decimator and solver settings are those of this release (the later commits change documents, the sine's time-out and the pending list only, and the project's CI met every function row on commit 5a1e33a). Each gives the worst case over the corners, inputs, RC scales and mismatch samples of its row. The residue array and comp_pre are simulated from their extracted layouts, every other block from its schematic (transistor level, estimated wire loads). The datasheet, `doc/datasheet.md`, gives every row with its margin, and the power and noise of each block.
+The figures below come from the `signoff run` of a fresh-clone `.ci/run` on commit c69f3cc, the circuits, model, decimator and solver settings of this release. Every figure equals that of the same run on commit d29ed7d. Each gives the worst case over the corners, inputs, RC scales and mismatch samples of its row. The residue array and comp_pre are simulated from their extracted layouts, every other block from its schematic (transistor level, estimated wire loads). The datasheet, `doc/datasheet.md`, gives every row with its margin, and the power and noise of each block.
 
 | row | limit | result | where | state |
 |---|---|---|---|---|
@@ -124,7 +124,7 @@ Design failures met on the way, with their causes and fixes, are in `doc/design_
 
 ## Simulation cost
 
-The whole modulator has 723 MOSFETs and 4471 circuit equations. With the production solver settings a clock takes 440 to 460 time points at tt, 546 to 561 at ss_cold and 438 to 448 at ff_hot (34 clocks of the solver testbench at three inputs, commit d29ed7d), against about 570, 740 and 535 with 0.2 ns over the whole of each comparator window and about 800 at tt with the former XSPICE guard (see `doc/solver_settings.md`). In the fresh-clone `.ci/run` on commit d29ed7d, alone on the eight cores, a dc run took 25 minutes at tt and ff_hot and 29 at ss_cold (about 14 and 16 s a clock with eight runs on the machine), a sine run 51 minutes at tt and ff_hot and 59 at ss_cold, the sign-off of the core 2.5 minutes, that of the modulator 115.7 minutes (98.3 for its rows, 17.3 for its planted faults) and the whole `.ci/run` 121.7 minutes, with 576 processor-minutes in all. The sign-off starts its runs in the order of its rows, so the sine runs started 39 minutes in, after the dc and model runs, and only two of the eight workers ran the 27 model runs of the DAC fault. The project's CI ran commit 5a1e33a, whose circuits and settings are the same, in 98.4 minutes (77.7 for the modulator's rows and 16.1 for its planted faults), with all three sine runs inside a time-out of 55 minutes. This misses the target of 3 s a clock, 20 minutes for the longest run and 90 minutes for the whole `.ci/run`; the sine's time-out is 70 minutes, which stops a hung run and leaves room for a slower machine. Each attempt is in `doc/attempts/speed.md`.
+The whole modulator has 723 MOSFETs and 4471 circuit equations. With the production solver settings a clock takes 440 to 460 time points at tt, 546 to 561 at ss_cold and 438 to 448 at ff_hot (34 clocks of the solver testbench at three inputs, commit d29ed7d), against about 570, 740 and 535 with 0.2 ns over the whole of each comparator window and about 800 at tt with the former XSPICE guard (see `doc/solver_settings.md`). In the fresh-clone `.ci/run` on commit c69f3cc, a dc run took 24 to 26 minutes at tt and ff_hot and 34 to 35 at ss_cold, and a sine run 49 minutes at tt and ff_hot and 56 at ss_cold. The sign-off of the core took 2.7 minutes, that of the modulator 124.7 (106.8 for its rows, 17.9 for its planted faults) and the whole `.ci/run` 130.9 minutes, with 554 processor-minutes in all. That run is slower than the machine allows, because other simulations shared its cores for its first hour. The same run on commit d29ed7d, alone on the machine, took 121.7 minutes (dc 25 to 29 minutes, sine 51 to 59), and the project's CI ran commit 5a1e33a, with the same circuits and settings, in 98.4 minutes (77.7 for the modulator's rows and 16.1 for its planted faults). The sign-off starts its runs in the order of its rows, so the sine runs start 39 to 57 minutes in, after the dc and model runs, and only two of the eight workers run the 27 model runs of the DAC fault. This misses the target of 3 s a clock, 20 minutes for the longest run and 90 minutes for the whole `.ci/run`. The sine's time-out is 70 minutes, which stops a hung run and leaves room for a slower machine. Each attempt is in `doc/attempts/speed.md`.
 
 ## Testbenches
 

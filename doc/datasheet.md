@@ -27,7 +27,7 @@ The decimator takes c on every CLK fall, which is the code latched at the fall b
 
 ## Specification
 
-The table holds every row of the specification, with the worst case over its corners, inputs, RC scales and mismatch samples. The sign-off corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 105 C, resistors and capacitors low). The source is the model (SystemVerilog real-number model with block parameters simulated at the same corner and mismatch sample), the schematic (transistors with estimated wire loads) or extracted (the drawn residue array and comp_pre from their layouts, every other block from its schematic). Every figure below comes from one run, the `signoff run` of a fresh-clone `.ci/run` on commit d29ed7d, unless the row names another. Its solver settings are those of the solver settings document; every figure of the table is that of the run on commit 54fe741 with the former step guard within one in the last digit shown, except that the dc_code case at ss_cold and -0.7, which read 0.104% FS there, now reads 0.00% FS.
+The table holds every row of the specification, with the worst case over its corners, inputs, RC scales and mismatch samples. The sign-off corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 105 C, resistors and capacitors low). The source is the model (SystemVerilog real-number model with block parameters simulated at the same corner and mismatch sample), the schematic (transistors with estimated wire loads) or extracted (the drawn residue array and comp_pre from their layouts, every other block from its schematic). Every figure below comes from one run, the `signoff run` of a fresh-clone `.ci/run` on commit d29ed7d, unless the row names another. The same run on commit c69f3cc, the circuits and settings of this release, gave every figure again. Its solver settings are those of the solver settings document; every figure of the table is that of the run on commit 54fe741 with the former step guard within one in the last digit shown, except that the dc_code case at ss_cold and -0.7, which read 0.104% FS there, now reads 0.00% FS.
 
 | row | limit | result | margin | worst case | source |
 |---|---|---|---|---|---|
