@@ -1,4 +1,5 @@
-* Residue path gain of the quantizer, array and flash, driven by OTA2
+* STF2 of the second stage: the C_V1 step on the top plates against the flash's own thresholds,
+* with the quantizer, array and flash driven by OTA2 and VCM and the taps from the loaded ladder
 .include $ROOT/spice/quantizer.spice
 .include $ROOT/spice/flash.spice
 
@@ -32,6 +33,7 @@ bxp xpsrc 0 v=0.45+v(target)/8-0.02*tanh(v(srv)/0.002)
 bxn xnsrc 0 v=0.45-v(target)/8+0.02*tanh(v(srv)/0.002)
 rxp xpsrc x1p 10k
 rxn xnsrc x1n 10k
+
 
 * second integrator as in the loop filter, VCM from the ladder
 XR2P_0 r2p x1p 0 sky130_fd_pr__res_high_po W=0.35 L=3010 mult=1 m=1
@@ -90,52 +92,256 @@ xquant vdd 0 vref vcm tp2 tn2 pb clk rst_n yp yn f0 f1 f2 f3 f4 f5 f6
 + topp topn ck2 rst hi hib lo lob t0 t1 t2 t3 t4 t5 t6 t0b t1b t2b t3b t4b t5b t6b quantizer
 xflash vdd 0 vref ck2 topp topn vcm tp2 tn2 f0 f1 f2 f3 f4 f5 f6 f0b f1b f2b f3b f4b f5b f6b flash
 
+* A differential charge on the held top plates moves the residue that the flash decides on,
+* and nothing else: vlvl sets a level that a 2 fF capacitor a side puts on the top plates
+* 10 ns after each rise, after the sample and before the ELD elements switch, and takes off
+* again while the top plates track y. The common mode and y stay where the loop puts them.
+* 2 fF adds under 0.1% to the top plates. The resistors give each source a load; without
+* them ngspice took some 0.3 s a time point.
+vgate gate 0 pulse(0 1 {0.5*ts+10n} 5n 5n {0.5*ts+60n} {ts})
+rgate gate 0 1k
+vlvl lvl 0 dc 0
+rlvl lvl 0 1k
+binjp injp 0 v=v(lvl)*v(gate)
+rinjp injp 0 1meg
+binjn injn 0 v=-v(lvl)*v(gate)
+rinjn injn 0 1meg
+cinjp injp topp 2f
+cinjn injn topn 2f
+
 .control
 set num_threads=1
 option klu
-save v(topp) v(topn) v(tp2) v(tn2) v(ck2) v(xquant.v1enb) v(yp) v(yn) v(target)
+save v(topp) v(topn) v(xflash.tp1) v(xflash.tn1) v(ck2) v(xquant.v1enb) v(xquant.hq) v(xquant.lq)
+save v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(f6)
 
-* y at +14 cu, step that C_V1 puts on the top plates between V1EN and the flash clock at the third rise
-tran 2n 11.72u 0 40n
-let pos_before = 99
-let pos_after = 99
+* Two runs, y at +14 cu with the 1.5-bit decision at +1 and then at -14 cu with it at -1.
+* From clock 2 of the first run the charge brings the residue to the threshold of x4
+* (+2 cu), in the second to that of x2 (-2 cu); each clock aims at the middle of the bracket
+* between the residues that the comparator put below and above its threshold, which starts
+* 24 mV either side of the tap, until the bracket is 0.4 mV wide or clock 12 has decided.
+* Clock 2 follows the reset code and only calibrates. Every clock also gives a C_V1 step,
+* the sampled residue less the residue at CK2. The run stops 1 us after each rise, when the
+* flash has decided, and sets the next level from what it measured.
+let tsv = 3.90625e-6
+let lo2 = -99
+let hi2 = 99
+let lo4 = -99
+let hi4 = 99
+let sum_pos = 0
+let n_pos = 0
+let sum_neg = 0
+let n_neg = 0
 let ladder_pos = 99
 let ladder_neg = 99
-meas tran tpos_v1 when v(xquant.v1enb)=0.8 fall=3
-meas tran tpos_ck2 when v(ck2)=0.8 rise=3
-let tpos_a = tpos_v1 - 10n
-let tpos_b = tpos_ck2 - 10n
-let res = v(topp) - v(topn)
-let ydiff = v(yp) - v(yn)
-meas tran y_pos find ydiff at=$&tpos_a
-meas tran pos_before find res at=$&tpos_a
-meas tran pos_after find res at=$&tpos_b
-meas tran ladder_pos find v(tp2) at=$&tpos_b
-meas tran ladder_neg find v(tn2) at=$&tpos_b
-set pos_before = "$&pos_before"
-set pos_after = "$&pos_after"
-set ladder_pos = "$&ladder_pos"
-set ladder_neg = "$&ladder_neg"
+let failed = 0
+let sum_cm = 0
+let n_cm = 0
+let ystep = @vtarget[dc]
+let run = 1
+while run le 2
+  if run = 2
+    let ytarget = -ystep
+    alter vtarget dc = $&ytarget
+  end
+  let sgn = 3 - 2 * run
 
-* y at -14 cu, the same three clocks again
-let target_neg = -v(target)[0]
-alter vtarget dc = $&target_neg
-tran 2n 11.72u 0 40n
-let neg_before = 99
-let neg_after = 99
-meas tran tneg_v1 when v(xquant.v1enb)=0.8 fall=3
-meas tran tneg_ck2 when v(ck2)=0.8 rise=3
-let tneg_a = tneg_v1 - 10n
-let tneg_b = tneg_ck2 - 10n
-let res = v(topp) - v(topn)
-let ydiff = v(yp) - v(yn)
-meas tran y_neg find ydiff at=$&tneg_a
-meas tran neg_before find res at=$&tneg_a
-meas tran neg_after find res at=$&tneg_b
-let pos_before = $pos_before
-let pos_after = $pos_after
-let ladder_pos = $ladder_pos
-let ladder_neg = $ladder_neg
+  * the first clock puts 16 V on, about 26 mV, to learn the charge's share
+  let level = 16 * sgn
+  alter vlvl dc = $&level
+  let tnext = 1.5 * tsv + 1.0e-6
+  set tnext_s = "$&tnext"
+  stop when time > $tnext_s
+  tran 2n 49u 0 40n
+  delete all
+  let tap = 99
+  let t_prev = 99
+  let fit_n = 0
+  let fit_t = 0
+  let fit_r = 0
+  let fit_tt = 0
+  let fit_tr = 0
+  let gain = 0.0016
+  let r0m = vector(8) * 0 + 99
+  let k = 2
+  let pinned = 0
+  while (k le 12) and (pinned = 0)
+    let ta = 99
+    let tb = 99
+    let rb = 99
+    let rk = 99
+    let r_off = 99
+    let r_on = 99
+    let dx2 = 99
+    let dx4 = 99
+    let dhq = 99
+    let dlq = 99
+    let tp = 99
+    let tn = 99
+    let trise = (k - 0.5) * tsv
+    let t_off = trise + 8n
+    let t_on = trise + 25n
+    meas tran ta when v(xquant.v1enb)=0.8 fall=$&k
+    meas tran tb when v(ck2)=0.8 rise=$&k
+    let ta = ta - 10n
+    let td = tb + 100n
+    let tb = tb - 10n
+    let res = v(topp) - v(topn)
+    meas tran r_off find res at=$&t_off
+    meas tran r_on find res at=$&t_on
+    meas tran rb find res at=$&ta
+    meas tran rk find res at=$&tb
+    let code = 0
+    foreach node f0 f1 f3 f5 f6
+      let dec = 99
+      meas tran dec find v($node) at=$&td
+      let code = code + (dec gt 0.9) + 100 * (abs(dec) gt 9)
+    end
+    meas tran dx2 find v(f2) at=$&td
+    meas tran dx4 find v(f4) at=$&td
+    meas tran dhq find v(xquant.hq) at=$&td
+    meas tran dlq find v(xquant.lq) at=$&td
+    meas tran tp find v(xflash.tp1) at=$&tb
+    meas tran tn find v(xflash.tn1) at=$&tb
+    let cm = (v(topp) + v(topn)) / 2
+    let cm_top = 99
+    meas tran cm_top find cm at=$&tb
+    if abs(rb) + abs(rk) + abs(r_off) + abs(r_on) + abs(dx2) + abs(dx4) + abs(dhq) + abs(dlq) + abs(tp) + abs(tn) + abs(cm_top) + code gt 50
+      echo "run $&run clock $&k: a measure failed"
+      let failed = 1
+      break
+    end
+    if k = 2
+      let tap = tp - tn
+      if run = 1
+        let ladder_pos = tp
+        let ladder_neg = tn
+      end
+    end
+
+    * top plates' common mode against that of TP1 and TN1 at the decision
+    let sum_cm = sum_cm + cm_top - (tp + tn) / 2
+    let n_cm = n_cm + 1
+
+    * brackets of both comparators from this decision
+    if dx4 gt 0.9
+      if rk lt hi4
+        let hi4 = rk
+      end
+    else
+      if rk gt lo4
+        let lo4 = rk
+      end
+    end
+    if dx2 gt 0.9
+      if rk lt hi2
+        let hi2 = rk
+      end
+    else
+      if rk gt lo2
+        let lo2 = rk
+      end
+    end
+
+    * C_V1 step where the 1.5-bit decision is that of the run
+    if run = 1
+      if (dhq gt 0.9) and (dlq lt 0.9)
+        let sum_pos = sum_pos + rb - rk
+        let n_pos = n_pos + 1
+      end
+    else
+      if (dlq gt 0.9) and (dhq lt 0.9)
+        let sum_neg = sum_neg + rk - rb
+        let n_neg = n_neg + 1
+      end
+    end
+
+    * The residue without the charge follows the code of the clock before, because the ELD
+    * elements put it on at the rise, by about -18 mV a flash step. The last value seen after
+    * each code is kept, and a line fitted in that code over the clocks after the first, whose
+    * code before is the reset code, stands in for a code not yet seen.
+    let code = code + (dx2 gt 0.9) + (dx4 gt 0.9)
+    if (abs(level) gt 8) and (k gt 2)
+      let gain = (r_on - r_off) / level
+    end
+    let r0 = rk - gain * level
+    if k gt 2
+      let fit_n = fit_n + 1
+      let fit_t = fit_t + t_prev
+      let fit_r = fit_r + r0
+      let fit_tt = fit_tt + t_prev * t_prev
+      let fit_tr = fit_tr + t_prev * r0
+    end
+    let slope = -0.018
+    if fit_n * fit_tt - fit_t * fit_t gt 0.5
+      let slope = (fit_n * fit_tr - fit_t * fit_r) / (fit_n * fit_tt - fit_t * fit_t)
+    end
+    if k gt 2
+      let r0m[t_prev] = r0
+    end
+    let r0_next = r0
+    if fit_n gt 0
+      let r0_next = (fit_r - slope * fit_t) / fit_n + slope * code
+    end
+    if r0m[code] lt 9
+      let r0_next = r0m[code]
+    end
+    if run = 1
+      let slo = lo4
+      let shi = hi4
+    else
+      let slo = lo2
+      let shi = hi2
+    end
+    if (slo gt -9) and (shi lt 9) and (abs(shi - slo) le 0.4e-3)
+      let pinned = 1
+    end
+    echo "run $&run clock $&k: level $&level V, residue $&rk V, code $&code, charge share $&gain, x2 $&dx2, x4 $&dx4"
+
+    * next level, aimed at the middle of the bracket
+    let nom = sgn * tap
+    if slo lt nom - 0.024
+      let slo = nom - 0.024
+    end
+    if shi gt nom + 0.024
+      let shi = nom + 0.024
+    end
+    let level = ((slo + shi) / 2 - r0_next) / gain
+    alter vlvl dc = $&level
+    let t_prev = code
+    let k = k + 1
+    let tnext = (k - 0.5) * tsv + 1.0e-6
+    set tnext_s = "$&tnext"
+    if (k le 12) and (pinned = 0)
+      stop when time > $tnext_s
+      resume
+      delete all
+    end
+  end
+  if failed = 1
+    break
+  end
+  let run = run + 1
+end
+
+* mean C_V1 steps, withheld (99 V) where a run failed or no clock gave one
+let d1_pos = 99
+let d1_neg = 99
+if (failed = 0) and (n_pos gt 0)
+  let d1_pos = sum_pos / n_pos
+end
+if (failed = 0) and (n_neg gt 0)
+  let d1_neg = sum_neg / n_neg
+end
+if failed = 1
+  let lo2 = -99
+  let lo4 = -99
+end
+print n_pos n_neg
+if (failed = 0) and (n_cm gt 0)
+  let cm_offset_mv = sum_cm / n_cm * 1000
+  print cm_offset_mv
+end
 .endc
 .include $ROOT/benches/measure_stf2.inc
 .end

@@ -101,15 +101,18 @@ def test_noise_missing_density():
     assert figures["one_uvrms"] == pytest.approx(white_uvrms(1e6, 200), rel=5e-4)
 
 
-# Residue gain, worst of both signs
+# STF2 against the flash's own thresholds, worst of both signs
 
-@pytest.mark.parametrize("deck", ["stf2_positive_worse.sp", "stf2_negative_worse.sp", "stf2_low_step.sp"])
+@pytest.mark.parametrize("deck", ["stf2_positive_worse.sp", "stf2_negative_worse.sp", "stf2_low_step.sp",
+                                  "stf2_wide_thresholds.sp", "stf2_offset_thresholds.sp"])
 def test_stf2_worst_sign(deck):
     figures = run_deck(deck)
     assert figures["gain_error_pct"] == pytest.approx(6.25, abs=1e-3)
 
 
-@pytest.mark.parametrize("deck", ["stf2_reversed_step.sp", "stf2_failed_measure.sp", "stf2_truncated.sp"])
+@pytest.mark.parametrize("deck", ["stf2_reversed_step.sp", "stf2_failed_measure.sp", "stf2_truncated.sp",
+                                  "stf2_unseen_threshold.sp", "stf2_wide_bracket.sp",
+                                  "stf2_reversed_thresholds.sp"])
 def test_stf2_withheld(deck):
     figures = run_deck(deck)
     assert "gain_error_pct" not in figures

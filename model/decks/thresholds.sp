@@ -28,8 +28,12 @@ vguard guard 0 pwl(0 0 5.5n 1 6n 0 6.5n 1 7n 0 7.5n 1 8n 0 8.5n 1 9n 0 9.5n 1 10
 + 53.5n 1 54n 0 54.5n 1 55n 0)
 rguard guard 0 1k
 
-* residue of each comparator about VCM through 1 kOhm, set before each run
-vcmi cmi 0 {vref/2}
+* Residue of each comparator through 1 kOhm, set before each run, about the common mode at
+* which the loop holds the top plates: the ladder's own VCM tap less 5 mV, because the stf2
+* testbench reads the top plates 5.0, 3.6 and 7.2 mV below TP1 and TN1 at the flash decision
+* at tt, ss_cold and ff_hot (schematic comp_sa and quant_timing, extracted array)
+vcmo cmo 0 -5m
+ecmi cmi cmo vcm 0 1
 vrflash0 rflash0 0 dc 0
 eflash0p sflash0p cmi rflash0 0 0.5
 eflash0n sflash0n cmi rflash0 0 -0.5

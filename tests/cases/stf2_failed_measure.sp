@@ -1,17 +1,19 @@
-Residue gain measurement after a failed measure
+STF2 measurement after a failed measure
 
-* The flash clock was never found, so pos_after kept its 99 V preset.
+* No clock gave a positive step, so d1_pos kept its 99 V preset.
 v1 a 0 1
 r1 a 0 1k
 
 .control
 op
-let ladder_pos = 0.49
-let ladder_neg = 0.41
-let pos_before = 0.2
-let pos_after = 99
-let neg_before = -0.2
-let neg_after = -0.04
+let ladder_pos = 0.47
+let ladder_neg = 0.43
+let lo2 = -0.0402
+let hi2 = -0.0398
+let lo4 = 0.0398
+let hi4 = 0.0402
+let d1_pos = 99
+let d1_neg = 0.16
 .endc
 .include ../../benches/measure_stf2.inc
 .end

@@ -1,17 +1,19 @@
-Residue gain measurement, positive step 6.25% low, negative step 2.25% high
+STF2 measurement, positive step 6.25% low, negative step 2.25% high
 
-* 8 cu of ladder is 2 x (0.49 - 0.41) = 0.16 V
+* Thresholds at -40 and +40 mV, so four spacings are 0.16 V.
 v1 a 0 1
 r1 a 0 1k
 
 .control
 op
-let ladder_pos = 0.49
-let ladder_neg = 0.41
-let pos_before = 0.2
-let pos_after = 0.2 - 0.15
-let neg_before = -0.2
-let neg_after = -0.2 + 0.1636
+let ladder_pos = 0.47
+let ladder_neg = 0.43
+let lo2 = -0.0402
+let hi2 = -0.0398
+let lo4 = 0.0398
+let hi4 = 0.0402
+let d1_pos = 0.15
+let d1_neg = 0.1636
 .endc
 .include ../../benches/measure_stf2.inc
 .end

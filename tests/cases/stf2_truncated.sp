@@ -1,14 +1,19 @@
-Residue gain measurement with the negative run missing
+STF2 measurement with the negative steps missing
 
+* No clock gave a negative step, so d1_neg kept its 99 V preset.
 v1 a 0 1
 r1 a 0 1k
 
 .control
 op
-let ladder_pos = 0.49
-let ladder_neg = 0.41
-let pos_before = 0.2
-let pos_after = 0.04
+let ladder_pos = 0.47
+let ladder_neg = 0.43
+let lo2 = -0.0402
+let hi2 = -0.0398
+let lo4 = 0.0398
+let hi4 = 0.0402
+let d1_pos = 0.16
+let d1_neg = 99
 .endc
 .include ../../benches/measure_stf2.inc
 .end

@@ -138,3 +138,9 @@ With the comparator windows stepped at 0.5 ns while the latches integrate, trtol
 
 ## comp_pre at fs_cold moved with the coarser integration step
 With 0.5 ns steps while the latches integrate, the decision testbench at the crossed corner fs_cold decided comp_pre -1 at -1 mV, where its 50 ps reference and the former 0.2 ns window decided +1. That decision took 20.7 ns against 16 ns at the other inputs, so -1 mV lies close to comp_pre's own threshold there (its offset is near 1 mV), where microvolts of integration error decide. comp_sa and every other decision agree at all eight crossed corners and at the sign-off corners, so the setting is kept and the case is listed in `signoff/pending` (`decision_fs_cold`); a bound scaled by the latch's own speed is the fix to try if it matters.
+
+## ELD neutral switches joined VCM to VSS at every rise
+The ELD elements' neutral switches (gate ELD, to VCM) turned on about a nanosecond before their drive stacks to VSS (gate ELDB, one inverter after ELD) turned off, so at each rise half of the eighteen elements joined VCM to VSS. VCM fell by 60 mV within 2 ns and was still 25 to 30 mV low at the flash decision, and the bottom plates, sampled at that VCM and then driven to VREF and VSS, lifted the top plates' common mode 7 to 14 mV above the taps'. quant_timing now makes ELD and ELDB from two cross-coupled NOR gates, so that neither rises before the other has fallen.
+
+## comp_sa's shared tail followed the common-mode difference of its pairs
+With the residue pair and the reference pair on one tail, a common-mode difference between top plates and taps steered tail current from one pair to the other and scaled every flash threshold: 6 to 11% wide of the taps at the three corners with the top plates 7 to 14 mV above, and 3.8% inside at tt with them 5 mV below. Each pair now has its own tail switch (W 0.42, L 0.7), whose resistance degenerates that pair's common mode; the thresholds then lie within 1.4% of the taps without mismatch. With mismatch, comp_sa's offsets of several millivolts still move single thresholds by 2 to more than 12 mV (see "STF2 against the flash's own thresholds").
