@@ -177,3 +177,8 @@ The landed circuits, testbenches, model, decimator and flow were read, short tes
      - serious
      - Every whole-modulator run records the guard's window level and the four phases, counts the phase edges (ELD, CK1, V1EN, CK2) whose last time point before the edge was not yet at the fine level, prints ``late_windows`` and is void when it is not zero.
      - known-answer tests of the late-window count (each phase, a level just below and at the fine level); ``late_windows`` of every dc, sine, overload and solver run
+   * - R44
+     - The flash decided 6 to 11% off its taps: ELD overlap sagged VCM, and comp_sa's shared tail followed the pairs' common-mode difference.
+     - serious
+     - Non-overlapping ELD and ELDB. Still failing: 5.61% at ss_cold without mismatch; comp_sa offsets decide.
+     - ``stf2_error``

@@ -23,15 +23,15 @@ C {lab_pin.sym} -380 -270 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} -380 -300 0 1 {name=l8 lab=VSS}
 T {clock inverter} -420 -480 0 0 0.2 0.2 {}
 T {PMOS at L = 0.3 in the logic, because L = 0.15 leaks 75 nA at ff_hot.} -420 -540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -500 0 0 {name=M0 W=0.42 L=0.7 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 -500 0 0 {name=M0 W=0.6 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 -470 0 1 {name=l9 lab=TAILR}
+C {lab_pin.sym} 20 -470 0 1 {name=l9 lab=TAIL}
 C {lab_pin.sym} -20 -500 0 0 {name=l10 lab=CLKBT}
 C {lab_pin.sym} 20 -530 0 1 {name=l11 lab=VDD}
 C {lab_pin.sym} 20 -500 0 1 {name=l12 lab=VDD}
-T {tail switches, W 0.42 L 0.7 a pair} 60 -520 0 0 0.2 0.2 {}
+T {tail switch, W 0.6 L 0.5} 60 -520 0 0 0.2 0.2 {}
 T {A stronger tail decides faster but lets more latch offset reach the input.} 60 -500 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} -200 -350 0 0 {name=M1 W=2.0 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -39,7 +39,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} -180 -320 0 1 {name=l13 lab=X}
 C {lab_pin.sym} -220 -350 0 0 {name=l14 lab=INP}
-C {lab_pin.sym} -180 -380 0 1 {name=l15 lab=TAILR}
+C {lab_pin.sym} -180 -380 0 1 {name=l15 lab=TAIL}
 C {lab_pin.sym} -180 -350 0 1 {name=l16 lab=VDD}
 T {residue pair, area set by offset} -140 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -350 0 0 {name=M2 W=2.0 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
@@ -48,7 +48,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 220 -320 0 1 {name=l17 lab=Y}
 C {lab_pin.sym} 180 -350 0 0 {name=l18 lab=INN}
-C {lab_pin.sym} 220 -380 0 1 {name=l19 lab=TAILR}
+C {lab_pin.sym} 220 -380 0 1 {name=l19 lab=TAIL}
 C {lab_pin.sym} 220 -350 0 1 {name=l20 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} -200 -200 0 0 {name=M3 W=2.0 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -56,7 +56,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} -180 -170 0 1 {name=l21 lab=X}
 C {lab_pin.sym} -220 -200 0 0 {name=l22 lab=REFN}
-C {lab_pin.sym} -180 -230 0 1 {name=l23 lab=TAILF}
+C {lab_pin.sym} -180 -230 0 1 {name=l23 lab=TAIL}
 C {lab_pin.sym} -180 -200 0 1 {name=l24 lab=VDD}
 T {reference pair, same size for equal gm} -140 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=M4 W=2.0 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
@@ -65,7 +65,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 220 -170 0 1 {name=l25 lab=Y}
 C {lab_pin.sym} 180 -200 0 0 {name=l26 lab=REFP}
-C {lab_pin.sym} 220 -230 0 1 {name=l27 lab=TAILF}
+C {lab_pin.sym} 220 -230 0 1 {name=l27 lab=TAIL}
 C {lab_pin.sym} 220 -200 0 1 {name=l28 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} -200 -50 0 0 {name=M5 W=1.4 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -289,13 +289,3 @@ C {lab_pin.sym} -830 -270 0 1 {name=lt362 lab=VSS}
 C {lab_pin.sym} -830 -300 0 1 {name=lt363 lab=VSS}
 T {tail clock, two inverters after CLKB} -1000 -480 0 0 0.2 0.2 {}
 T {The reset switches open before the tail turns on, so their mismatch does not reach the decision.} -1000 -230 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -500 0 0 {name=M0B W=0.42 L=0.7 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 420 -470 0 1 {name=l900 lab=TAILF}
-C {lab_pin.sym} 380 -500 0 0 {name=l901 lab=CLKBT}
-C {lab_pin.sym} 420 -530 0 1 {name=l902 lab=VDD}
-C {lab_pin.sym} 420 -500 0 1 {name=l903 lab=VDD}
-T {Each pair has its own tail, whose resistance degenerates the pair's common mode, so a} 60 -480 0 0 0.15 0.15 {}
-T {common-mode difference between top plates and taps no longer steers current between them.} 60 -460 0 0 0.15 0.15 {}

@@ -30,7 +30,7 @@ rguard guard 0 1k
 
 * Residue of each comparator through 1 kOhm, set before each run, about the common mode at
 * which the loop holds the top plates: the ladder's own VCM tap less 5 mV, because the stf2
-* testbench reads the top plates 5.0, 3.6 and 7.2 mV below TP1 and TN1 at the flash decision
+* testbench reads the top plates 5.2, 3.8 and 7.4 mV below TP1 and TN1 at the flash decision
 * at tt, ss_cold and ff_hot (schematic comp_sa and quant_timing, extracted array)
 vcmo cmo 0 -5m
 ecmi cmi cmo vcm 0 1

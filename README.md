@@ -19,7 +19,7 @@ The figures below come from the `signoff run` of a fresh-clone `.ci/run` on comm
 
 | row | limit | result | where | state |
 |---|---|---|---|---|
-| stf2_error, extracted array and comp_pre, ten mismatch samples | 2% | 0.24% | ss_cold, sample 5 | met |
+| stf2_error, \|STF2 - 1\| against the flash's own thresholds, extracted array and comp_pre, ten mismatch samples | 2% | 5.61% without mismatch (3.81% at tt, 3.82% at ff_hot); not run with mismatch on this release's circuits | ss_cold | failing, listed in `signoff/pending` |
 | dc_code, DC code error after 100 clocks from reset | 1% FS | 0.10% FS (0.00% FS in the other eight runs, no latched bit changed inside its window and no late step window) | ff_hot, -0.7 of half FS | met |
 | power, analog with reference current | 40 uW | 24.56 uW (24.46 to 24.56 over the three inputs) | tt, 1.8 V, 27 C, +0.7 of half FS | met |
 | power_stretch | 25 uW | 24.56 uW | tt | stretch, met |
@@ -42,6 +42,8 @@ The figures below come from the `signoff run` of a fresh-clone `.ci/run` on comm
 | function_corners | 1% FS | 0.237% FS (0.161% at tt, 0.114% at ff_hot; no latched bit changed inside its window, no late step window) | ss_cold | met |
 
 In that run the inverted CMFB sense in OTA1 fails stability_cm1 and the comb stage off by one fails logic_bench, as they must. The third planted fault, a DAC element with its ground-side Ru drawn 301 um long instead of 3010 um, is not caught cleanly. It brings sndr down to 10.6 to 35.8 dB in 15 of its 27 runs, but in the other 12 the block simulations cannot hold the loop filter's operating point for the noise estimate, and the model testbench stops without a figure. The sign-off counts that as a crash, so the fault stands in `signoff/pending`.
+
+stf2_error is not met. The stf2 testbench holds the C_V1 step against four spacings of the flash's own thresholds, found from the decisions of x2 and x4 on the real top plates. This release's circuits differ from those of the run above in quant_timing, whose ELD and ELDB no longer overlap, and the whole sign-off has not been run on them. Without mismatch the stf2 testbench reads 3.81% at tt, 5.61% at ss_cold and 3.82% at ff_hot (`signoff sim signoff/nap_sturdy.toml stf2 --corner C --samples 0`), because comp_sa's threshold follows the common-mode difference between top plates and taps, which sit 4 to 7 mV apart at the decision. The model's sndr row, with the threshold deck at the loop's common mode, reads 69.08 dB at worst (ss_cold, RC x 1.2, sample 3; `signoff sim signoff/nap_sturdy.toml model --samples 3`). A comp_sa with a tail for each pair read 1.10 to 1.34% without mismatch, but up to 60.7% with it and 61.6 dB of model SNDR in one sample, so it was not kept; comp_sa's offsets decide the row. The attempts are recorded in "STF2 against the flash's own thresholds".
 
 The sign-off notes that the operating points of the dc run at ss_cold and 0.0 of half FS and of the sine run at ss_cold converged only through ngspice's transient fallback. RST_N holds the integrators shorted and c at -1 for the first three clocks, so those runs also start from a known state; the dc run's code error is 0.00% FS and the sine's track error 0.237% FS.
 
@@ -124,7 +126,7 @@ Design failures met on the way, with their causes and fixes, are in `doc/design_
 
 ## Simulation cost
 
-The whole modulator has 723 MOSFETs and 4471 circuit equations. With the production solver settings a clock takes 440 to 460 time points at tt, 546 to 561 at ss_cold and 438 to 448 at ff_hot (34 clocks of the solver testbench at three inputs, commit d29ed7d), against about 570, 740 and 535 with 0.2 ns over the whole of each comparator window and about 800 at tt with the former XSPICE guard (see `doc/solver_settings.md`). In the fresh-clone `.ci/run` on commit c69f3cc, a dc run took 24 to 26 minutes at tt and ff_hot and 34 to 35 at ss_cold, and a sine run 49 minutes at tt and ff_hot and 56 at ss_cold. The sign-off of the core took 2.7 minutes, that of the modulator 124.7 (106.8 for its rows, 17.9 for its planted faults) and the whole `.ci/run` 130.9 minutes, with 554 processor-minutes in all. That run is slower than the machine allows, because other simulations shared its cores for its first hour. The same run on commit d29ed7d, alone on the machine, took 121.7 minutes (dc 25 to 29 minutes, sine 51 to 59), and the project's CI ran commit 5a1e33a, with the same circuits and settings, in 98.4 minutes (77.7 for the modulator's rows and 16.1 for its planted faults). The sign-off starts its runs in the order of its rows, so the sine runs start 39 to 57 minutes in, after the dc and model runs, and only two of the eight workers run the 27 model runs of the DAC fault. This misses the target of 3 s a clock, 20 minutes for the longest run and 90 minutes for the whole `.ci/run`. The sine's time-out is 70 minutes, which stops a hung run and leaves room for a slower machine. Each attempt is in `doc/attempts/speed.md`.
+The whole modulator has 723 MOSFETs and 4471 circuit equations. With the production solver settings a clock takes 440 to 460 time points at tt, 546 to 561 at ss_cold and 438 to 448 at ff_hot (34 clocks of the solver testbench at three inputs, commit d29ed7d), against about 570, 740 and 535 with 0.2 ns over the whole of each comparator window and about 800 at tt with the former XSPICE guard (see `doc/solver_settings.md`). In the fresh-clone `.ci/run` on commit c69f3cc, a dc run took 24 to 26 minutes at tt and ff_hot and 34 to 35 at ss_cold, and a sine run 49 minutes at tt and ff_hot and 56 at ss_cold. The sign-off of the core took 2.7 minutes, that of the modulator 124.7 (106.8 for its rows, 17.9 for its planted faults) and the whole `.ci/run` 130.9 minutes, with 554 processor-minutes in all. That run is slower than the machine allows, because other simulations shared its cores for its first hour. The same run on commit d29ed7d, alone on the machine, took 121.7 minutes (dc 25 to 29 minutes, sine 51 to 59), and the project's CI ran commit 5a1e33a, with the same circuits and settings, in 98.4 minutes (77.7 for the modulator's rows and 16.1 for its planted faults). The sign-off starts its runs in the order of its rows, so the sine runs start 39 to 57 minutes in, after the dc and model runs, and only two of the eight workers run the 27 model runs of the DAC fault. This misses the target of 3 s a clock, 20 minutes for the longest run and 90 minutes for the whole `.ci/run`. The sine's time-out is 70 minutes, which stops a hung run and leaves room for a slower machine. Each attempt is in `doc/attempts/speed.md`. The stf2 testbench, which finds the flash's thresholds clock by clock, runs two runs of up to 12 clocks, about 4 to 5 minutes of one core, against 6 clocks and about one minute before; its 30 runs of the sign-off (ten samples at each corner) took the first 21 minutes of eight cores in the interrupted sign-off of commit 5ba68e7, and the whole `.ci/run` has not been timed with it.
 
 ## Testbenches
 
@@ -132,7 +134,7 @@ The whole modulator has 723 MOSFETs and 4471 circuit equations. With the product
 |---|---|---|
 | dc | whole modulator from reset, DC input, 100 clocks | code_error_pct, analog_uw, mean_v1, mean_v2, mean_c, code_flips, late_windows |
 | sine | whole modulator from reset, 1 kHz at -3 dBFS, 222 DAC windows from the trough to the crest of the tone | track_error_pct at every clock, code_flips, late_windows |
-| stf2 | quantizer, array and flash, y driven by OTA2 with R2, C2 and Rz, residue steps against the ladder | gain_error_pct |
+| stf2 | quantizer, array and flash, y from OTA2 with R2, C2 and Rz at +14 and -14 cu, VCM and taps from the ladder; a charge on the held top plates brings the residue to the thresholds of x4 and x2, clock by clock | gain_error_pct (mean C_V1 step against four spacings of those thresholds), spacing_error_pct, step_error_pct, cm_offset_mv (top plates less taps at the decision) |
 | noise | .noise of the loop filter, DACs quiescent | input_uvrms, ota1_input_uvrms, ru_noise_ratio |
 | stability | loop gain of both integrators and both common-mode loops (Tian probes in the CMFB sense paths), VCM from the ladder, at balance and +-0.25 V a side | pm_ota1_deg, pm_ota2_deg, pm_cm1_deg, pm_cm2_deg, ota1_offset_mv, ota1_a0_db |
 | startup | bias on a supply ramp and after a dip to 0.5 V for 10 us | settle_us, ib_final_ua, startup_leak_na |

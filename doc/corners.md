@@ -23,7 +23,7 @@ All figures are from the schematic, except stf2 and timing, which simulate the r
 | stability | pm_cm2_deg | at least 45 | 78.3 | ss_cold_rc_low | met |
 | startup | settle_us, ramps of 1 us and 1 ms and the supply dip | at most 50 | 0.47 | fs_cold, 1 us ramp | met |
 | noise | input_uvrms | at most 70 | 15.0 | ss_hot_low, 27 C | met |
-| stf2 | gain_error_pct, mismatch samples 1 and 2 | at most 2 | 0.213 | ss_cold_rc_low, sample 1 | met |
+| stf2 | gain_error_pct, mismatch samples 1 and 2 | at most 2 | not run with the present testbench | | not run |
 | timing | decision_margin_us | at least 0.5 | 1.101 | ss_hot_low | met |
 
 The start-up current stays within its window at every crossed corner (0.85 to 1.27 uA), and the start-up device draws at most 6 pA once the bias has settled.
@@ -46,6 +46,8 @@ The decision testbench ran at the eight crossed corners with the production sett
 At fs_cold the production settings decide comp_pre -1 at -1 mV, where the 50 ps reference decides +1, and so does the former setting with 0.2 ns over the whole comparator window. That decision takes 20.7 ns, against 16 ns at every other input of the same run, so -1 mV lies close to comp_pre's own threshold at that corner, where microvolts of integration error decide; the 0.5 ns steps before the latch regenerates move it. The case is listed in `signoff/pending` (`decision_fs_cold`). With the former XSPICE guard the failing case had been comp_sa at -10 uV at fs_hot, which the 50 ps reference and Sparse 1.3 decided -1 and KLU +1; the present settings decide it -1. The dc testbench ran at +0.7 of half FS at seven of the crossed corners (`signoff sim benches/design.toml dc --samples 0 --at dc_input=0.7` on commit dbd18cf, all but ff_hot_rc_high, schematic with the extracted array and comp_pre). The code error is 0.00% FS at all seven, with no latched bit changed inside its window and no late step window, and the model agrees within 0.104% FS (sf_hot). The analog power reads 22.2 to 29.9 uW (ff_hot_low), figured at 1.8 V whatever the run's supply; the power rows hold at tt only.
 
 ## Runs
+
+quant_timing changed after these runs: it makes ELD and ELDB that never overlap. The timing and decision testbenches contain it and were not rerun at the crossed corners, and the stf2 testbench, which now holds the C_V1 step against the flash's own thresholds instead of the ladder taps, has not been run there; its row fails at the sign-off corners with mismatch (see the README).
 
 The stability, startup and noise figures come from one `signoff sim` run of `benches/design.toml` over the eight corners (5 minutes on three cores), before the comparators were last changed; none of these testbenches contains a comparator. On commit 7c04ee5, with the former XSPICE guard, the timing and stf2 testbenches gave the same worst figures to the digits shown.
 

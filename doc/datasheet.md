@@ -31,7 +31,7 @@ The table holds every row of the specification, with the worst case over its cor
 
 | row | limit | result | margin | worst case | source |
 |---|---|---|---|---|---|
-| stf2_error, \|STF2 - 1\| with mismatch | at most 2% | 0.237% | 1.76% | ss_cold, sample 5 of 10 | extracted core (stf2 testbench, y from OTA2) |
+| stf2_error, \|STF2 - 1\| against the flash's own thresholds, with mismatch | at most 2% | 5.61% without mismatch (3.81% at tt, 3.82% at ff_hot); with mismatch not run | failing | ss_cold | extracted core (stf2 testbench, y from OTA2, flash thresholds on the top plates) |
 | dc_code, code after 100 clocks at -0.7, 0 and +0.7 of half FS | at most 1% FS | 0.104% FS | 0.90% FS | ff_hot, -0.7 | extracted |
 | noise, 10 Hz to 2 kHz at 27 and 105 C | at most 70 uVrms | 15.0 uVrms | 55.0 uVrms | ss_cold, 27 C | schematic, .noise estimate |
 | power at 1.8 V and 27 C | at most 40 uW | 24.56 uW | 15.44 uW | tt, +0.7 | extracted |
@@ -120,9 +120,7 @@ SNDR against input level from the model, with the block parameters of that same 
 
 ![Model SNDR against level](model_sndr_level.png)
 
-STF2 error over the sign-off corners and ten mismatch samples each, extracted core (`scripts/plot_model.py stf2` on `spec/values.csv` of the sign-off run named above).
-
-![STF2 over corners and samples](stf2_corners.png)
+No STF2 plot over corners and mismatch samples is given: the stf2 measurement against the flash's own thresholds has not been run with mismatch on this release's circuits.
 
 The whole modulator on transistors with a 1 kHz sine at -3 dBFS at tt: the sinc3-decimated code against the same filter on the input, at every clock from the tone's trough to its crest (the sign-off run on commit d29ed7d named above, schematic with the extracted array and comp_pre, `scripts/plot_sine.py`). The worst output differs by 0.161% FS.
 

@@ -142,5 +142,5 @@ With 0.5 ns steps while the latches integrate, the decision testbench at the cro
 ## ELD neutral switches joined VCM to VSS at every rise
 The ELD elements' neutral switches (gate ELD, to VCM) turned on about a nanosecond before their drive stacks to VSS (gate ELDB, one inverter after ELD) turned off, so at each rise half of the eighteen elements joined VCM to VSS. VCM fell by 60 mV within 2 ns and was still 25 to 30 mV low at the flash decision, and the bottom plates, sampled at that VCM and then driven to VREF and VSS, lifted the top plates' common mode 7 to 14 mV above the taps'. quant_timing now makes ELD and ELDB from two cross-coupled NOR gates, so that neither rises before the other has fallen.
 
-## comp_sa's shared tail followed the common-mode difference of its pairs
-With the residue pair and the reference pair on one tail, a common-mode difference between top plates and taps steered tail current from one pair to the other and scaled every flash threshold: 6 to 11% wide of the taps at the three corners with the top plates 7 to 14 mV above, and 3.8% inside at tt with them 5 mV below. Each pair now has its own tail switch (W 0.42, L 0.7), whose resistance degenerates that pair's common mode; the thresholds then lie within 1.4% of the taps without mismatch. With mismatch, comp_sa's offsets of several millivolts still move single thresholds by 2 to more than 12 mV (see "STF2 against the flash's own thresholds").
+## comp_sa's shared tail follows the common-mode difference of its pairs
+With the residue pair and the reference pair on one tail, a common-mode difference between top plates and taps steers tail current from one pair to the other and scales every flash threshold: 6 to 11% wide of the taps with the top plates 7 to 14 mV above them, and 3.8% inside at tt once the ELD overlap was gone and the top plates sat 5 mV below. A tail switch for each pair (W 0.42, L 0.7) put the thresholds within 1.4% of the taps without mismatch, but in mismatch sample 3 at ss_cold and RC x 1.2 it moved the flash thresholds by up to 18 mV and the model's SNDR fell to 61.6 dB against 68 dB, so comp_sa keeps its one tail and STF2 stays unmet (see "STF2 against the flash's own thresholds").

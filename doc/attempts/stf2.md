@@ -30,22 +30,20 @@ The top plates now sit 5 mV below the taps, and the shared tail turns that into 
 
 ## Attempt 2: a tail for each pair in comp_sa
 
-comp_sa's one tail switch (W 0.6, L 0.5) became two, W 0.42 and L 0.7, one for the residue pair and one for the reference pair. Each pair's tail resistance degenerates its own common mode, and no current moves between the pairs.
+comp_sa's one tail switch (W 0.6, L 0.5) became two, W 0.42 and L 0.7, one for the residue pair and one for the reference pair, so that each pair's tail resistance degenerates its own common mode and no current moves between the pairs.
 
 | corner or sample | x2, x4 threshold | spacing | step | top plates less taps | \|STF2 − 1\| |
 |---|---|---|---|---|---|
 | tt | −40.3, +40.5 mV | +0.98% | −0.13% | −5.0 mV | 1.10% |
 | ss_cold | −39.1, +39.8 mV | −1.41% | −0.17% | −3.6 mV | 1.26% |
 | ff_hot | −40.5, +40.5 mV | +1.22% | −0.14% | −7.2 mV | 1.34% |
-| tt, mismatch sample 1 | −46.2, +42.0 mV | +10.18% | −0.22% | −9.9 mV | 9.45% |
-| tt, mismatch sample 2 | x2 above −27.4 mV, x4 above +52 mV | | | −8.1 mV | no figure: the search window then ended 12 mV from each tap |
 
-Without mismatch the row is met at the three corners. With mismatch the offsets of comp_sa move single thresholds by 2 to more than 12 mV against a 40 mV spacing, so the spacing, and with it STF2, moves by 10% and more. The search window was widened to 24 mV from each tap, so that such a sample gives a figure.
+Without mismatch the row was met at the three corners. In the sign-off run of commit 5ba68e7, which carried this comp_sa, the ten mismatch samples at each corner read 0.06 to 60.7% over the 22 runs that pinned both thresholds (worst ff_hot, sample 6), and in the other 8 a threshold lay so far from its tap that twelve clocks did not pin it within 0.5 mV. The same run's model read sndr 61.6 dB at ss_cold, RC x 1.2, sample 3, against the 68 dB of the specification: the block simulation put that sample's flash thresholds at −133.5, −79.4, −23.3, +3.8, +55.7, +90.4 and +102.0 mV. With the shared tail back, that point reads 69.1 dB (`signoff sim signoff/nap_sturdy.toml model --corner ss_cold --samples 3 --at rc_scale=1.2`), and 62.0 dB with the split tails and the threshold deck at the taps' common mode, so the split tails, not the deck, cost the SNDR. The split tails were taken out again.
 
 ## Attempt 3: longer tails
 
-With the two tails at W 0.42 and L 2, tt reads −40.3 and +40.4 mV, a spacing 0.97% wide and |STF2 − 1| of 1.09%: the degeneration had already taken out the common-mode term at L 0.7, and the longer tails change nothing that matters. The circuit keeps L 0.7, which decides faster.
+With the two tails at W 0.42 and L 2, tt read −40.3 and +40.4 mV, a spacing 0.97% wide and |STF2 − 1| of 1.09%, the same as at L 0.7; longer tails do not touch the offsets that dominate with mismatch.
 
 ## What is left
 
-The row fails with mismatch because of comp_sa's offset, which the threshold spacing takes in full. A least-squares fit over all seven thresholds would only divide it by about five. Meeting the row needs comp_sa offsets near 1 mV: input pairs some 25 times larger in area, at the cost of their capacitance on the top plates, or an offset calibration. The row is listed in `signoff/pending` with these figures.
+comp_sa keeps its one tail, and quant_timing keeps the non-overlapping ELD and ELDB of attempt 1. Without mismatch the row reads 3.81% at tt, 5.61% at ss_cold and 3.82% at ff_hot, with the top plates 5.2, 3.8 and 7.4 mV below the taps. With mismatch it was not run on this circuit; the split-tail samples above show that comp_sa's offsets of several millivolts to more than 12 mV, which the threshold spacing takes in full, decide the row. A least-squares fit over all seven thresholds would only divide them by about five. Meeting the row needs comp_sa offsets near 1 mV, from input pairs some 25 times larger in area (at the cost of their capacitance on the top plates) or from an offset calibration, together with a comparator whose threshold does not follow the common-mode difference of its pairs. The row is listed in `signoff/pending`.
