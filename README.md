@@ -19,7 +19,7 @@ The figures below come from the `signoff run` of a fresh-clone `.ci/run` on comm
 
 | row | limit | result | where | state |
 |---|---|---|---|---|
-| stf2_error, \|STF2 - 1\| against the flash's own thresholds, extracted array and comp_pre, ten mismatch samples | 2% | 5.61% without mismatch (3.81% at tt, 3.82% at ff_hot); not run with mismatch on this release's circuits | ss_cold | failing, listed in `signoff/pending` |
+| stf2_error, \|STF2 - 1\| against the flash's own thresholds, extracted array and comp_pre, ten mismatch samples | 2% | 5.61% without mismatch (3.81% at tt, 3.82% at ff_hot); 16.8% in tt sample 2, no figure in tt sample 1, the other samples not run on this release's circuits | ss_cold | failing, listed in `signoff/pending` |
 | dc_code, DC code error after 100 clocks from reset | 1% FS | 0.10% FS (0.00% FS in the other eight runs, no latched bit changed inside its window and no late step window) | ff_hot, -0.7 of half FS | met |
 | power, analog with reference current | 40 uW | 24.56 uW (24.46 to 24.56 over the three inputs) | tt, 1.8 V, 27 C, +0.7 of half FS | met |
 | power_stretch | 25 uW | 24.56 uW | tt | stretch, met |
@@ -126,7 +126,7 @@ Design failures met on the way, with their causes and fixes, are in `doc/design_
 
 ## Simulation cost
 
-The whole modulator has 723 MOSFETs and 4471 circuit equations. With the production solver settings a clock takes 440 to 460 time points at tt, 546 to 561 at ss_cold and 438 to 448 at ff_hot (34 clocks of the solver testbench at three inputs, commit d29ed7d), against about 570, 740 and 535 with 0.2 ns over the whole of each comparator window and about 800 at tt with the former XSPICE guard (see `doc/solver_settings.md`). In the fresh-clone `.ci/run` on commit c69f3cc, a dc run took 24 to 26 minutes at tt and ff_hot and 34 to 35 at ss_cold, and a sine run 49 minutes at tt and ff_hot and 56 at ss_cold. The sign-off of the core took 2.7 minutes, that of the modulator 124.7 (106.8 for its rows, 17.9 for its planted faults) and the whole `.ci/run` 130.9 minutes, with 554 processor-minutes in all. That run is slower than the machine allows, because other simulations shared its cores for its first hour. The same run on commit d29ed7d, alone on the machine, took 121.7 minutes (dc 25 to 29 minutes, sine 51 to 59), and the project's CI ran commit 5a1e33a, with the same circuits and settings, in 98.4 minutes (77.7 for the modulator's rows and 16.1 for its planted faults). The sign-off starts its runs in the order of its rows, so the sine runs start 39 to 57 minutes in, after the dc and model runs, and only two of the eight workers run the 27 model runs of the DAC fault. This misses the target of 3 s a clock, 20 minutes for the longest run and 90 minutes for the whole `.ci/run`. The sine's time-out is 70 minutes, which stops a hung run and leaves room for a slower machine. Each attempt is in `doc/attempts/speed.md`. The stf2 testbench, which finds the flash's thresholds clock by clock, runs two runs of up to 12 clocks, about 4 to 5 minutes of one core, against 6 clocks and about one minute before; its 30 runs of the sign-off (ten samples at each corner) took the first 21 minutes of eight cores in the interrupted sign-off of commit 5ba68e7, and the whole `.ci/run` has not been timed with it.
+The whole modulator has 723 MOSFETs and 4471 circuit equations. With the production solver settings a clock takes 440 to 460 time points at tt, 546 to 561 at ss_cold and 438 to 448 at ff_hot (34 clocks of the solver testbench at three inputs, commit d29ed7d), against about 570, 740 and 535 with 0.2 ns over the whole of each comparator window and about 800 at tt with the former XSPICE guard (see `doc/solver_settings.md`). In the fresh-clone `.ci/run` on commit c69f3cc, a dc run took 24 to 26 minutes at tt and ff_hot and 34 to 35 at ss_cold, and a sine run 49 minutes at tt and ff_hot and 56 at ss_cold. The sign-off of the core took 2.7 minutes, that of the modulator 124.7 (106.8 for its rows, 17.9 for its planted faults) and the whole `.ci/run` 130.9 minutes, with 554 processor-minutes in all. That run is slower than the machine allows, because other simulations shared its cores for its first hour. The same run on commit d29ed7d, alone on the machine, took 121.7 minutes (dc 25 to 29 minutes, sine 51 to 59), and the project's CI ran commit 5a1e33a, with the same circuits and settings, in 98.4 minutes (77.7 for the modulator's rows and 16.1 for its planted faults). The sign-off starts its runs in the order of its rows, so the sine runs start 39 to 57 minutes in, after the dc and model runs, and only two of the eight workers run the 27 model runs of the DAC fault. This misses the target of 3 s a clock, 20 minutes for the longest run and 90 minutes for the whole `.ci/run`. The sine's time-out is 70 minutes, which stops a hung run and leaves room for a slower machine. Each attempt is in `doc/attempts/speed.md`. The stf2 testbench, which finds the flash's thresholds clock by clock, runs two runs of up to 12 clocks, about 4 to 5 minutes of one core, against 6 clocks and about one minute before; its 30 runs of the sign-off (ten samples at each corner) took the first 21 minutes of eight cores in the interrupted sign-off of commit 5ba68e7, and the whole `.ci/run` has not been timed with it. The decision margin on this release's circuits reads 1.104 us at ss_cold (`signoff sim signoff/nap_sturdy.toml timing`, three corners).
 
 ## Testbenches
 

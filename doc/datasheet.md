@@ -31,7 +31,7 @@ The table holds every row of the specification, with the worst case over its cor
 
 | row | limit | result | margin | worst case | source |
 |---|---|---|---|---|---|
-| stf2_error, \|STF2 - 1\| against the flash's own thresholds, with mismatch | at most 2% | 5.61% without mismatch (3.81% at tt, 3.82% at ff_hot); with mismatch not run | failing | ss_cold | extracted core (stf2 testbench, y from OTA2, flash thresholds on the top plates) |
+| stf2_error, \|STF2 - 1\| against the flash's own thresholds, with mismatch | at most 2% | 5.61% without mismatch (3.81% at tt, 3.82% at ff_hot); 16.8% in tt sample 2, other samples not run | failing | ss_cold | extracted core (stf2 testbench, y from OTA2, flash thresholds on the top plates) |
 | dc_code, code after 100 clocks at -0.7, 0 and +0.7 of half FS | at most 1% FS | 0.104% FS | 0.90% FS | ff_hot, -0.7 | extracted |
 | noise, 10 Hz to 2 kHz at 27 and 105 C | at most 70 uVrms | 15.0 uVrms | 55.0 uVrms | ss_cold, 27 C | schematic, .noise estimate |
 | power at 1.8 V and 27 C | at most 40 uW | 24.56 uW | 15.44 uW | tt, +0.7 | extracted |

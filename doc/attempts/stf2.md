@@ -46,4 +46,4 @@ With the two tails at W 0.42 and L 2, tt read −40.3 and +40.4 mV, a spacing 0.
 
 ## What is left
 
-comp_sa keeps its one tail, and quant_timing keeps the non-overlapping ELD and ELDB of attempt 1. Without mismatch the row reads 3.81% at tt, 5.61% at ss_cold and 3.82% at ff_hot, with the top plates 5.2, 3.8 and 7.4 mV below the taps. With mismatch it was not run on this circuit; the split-tail samples above show that comp_sa's offsets of several millivolts to more than 12 mV, which the threshold spacing takes in full, decide the row. A least-squares fit over all seven thresholds would only divide them by about five. Meeting the row needs comp_sa offsets near 1 mV, from input pairs some 25 times larger in area (at the cost of their capacitance on the top plates) or from an offset calibration, together with a comparator whose threshold does not follow the common-mode difference of its pairs. The row is listed in `signoff/pending`.
+comp_sa keeps its one tail, and quant_timing keeps the non-overlapping ELD and ELDB of attempt 1. Without mismatch the row reads 3.81% at tt, 5.61% at ss_cold and 3.82% at ff_hot, with the top plates 5.2, 3.8 and 7.4 mV below the taps. With mismatch at tt it reads 16.8% in sample 2, and sample 1 pinned the threshold of x4 no closer than 0.5 mV in twelve clocks; the other samples were not run on this circuit, and the split-tail samples above show that comp_sa's offsets of several millivolts to more than 12 mV, which the threshold spacing takes in full, decide the row. A least-squares fit over all seven thresholds would only divide them by about five. Meeting the row needs comp_sa offsets near 1 mV, from input pairs some 25 times larger in area (at the cost of their capacitance on the top plates) or from an offset calibration, together with a comparator whose threshold does not follow the common-mode difference of its pairs. The row is listed in `signoff/pending`.
