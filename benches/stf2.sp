@@ -118,11 +118,18 @@ save v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(f6)
 * Two runs, y at +14 cu with the 1.5-bit decision at +1 and then at -14 cu with it at -1.
 * From clock 2 of the first run the charge brings the residue to the threshold of x4
 * (+2 cu), in the second to that of x2 (-2 cu); each clock aims at the middle of the bracket
-* between the residues that the comparator put below and above its threshold, which starts
-* 24 mV either side of the tap, until the bracket is 0.4 mV wide or clock 12 has decided.
-* Clock 2 follows the reset code and only calibrates. Every clock also gives a C_V1 step,
-* the sampled residue less the residue at CK2. The run stops 1 us after each rise, when the
-* flash has decided, and sets the next level from what it measured.
+* between the residues that the comparator put below and above its threshold, found first by
+* steps from the tap that double, until the bracket is 0.4 mV wide or clock 12 has decided.
+* Every clock also gives a C_V1 step, the sampled residue less the residue at CK2. The run
+* stops 1 us after each rise, when the flash has decided, and sets the next level from what
+* it measured.
+*
+* Starting guesses, read from this circuit at tt, ss_cold and ff_hot with mismatch: the charge
+* moves the residue by about 1.63 mV a volt; without it the residue at clock 2, after the
+* reset, sits near +128 mV in the first run and -112 mV in the second, and after a flash code
+* n near 114.5 - 15.3 n mV and -8.5 - 15.3 n mV. They only aim the first clocks, until the run
+* has measured its own: a guess that misses costs clocks, never accuracy, because every
+* bracket is set by the residues at which the comparator decided.
 let tsv = 3.90625e-6
 let lo2 = -99
 let hi2 = 99
@@ -146,8 +153,14 @@ while run le 2
   end
   let sgn = 3 - 2 * run
 
-  * the first clock puts 16 V on, about 26 mV, to learn the charge's share
-  let level = 16 * sgn
+  * clock 2 aims at the nominal threshold from the residue guessed after the reset
+  let r0_reset = 0.128
+  let r0_line = 0.1145
+  if run = 2
+    let r0_reset = -0.112
+    let r0_line = -0.0085
+  end
+  let level = (sgn * 0.040 - r0_reset) / 0.00163
   alter vlvl dc = $&level
   let tnext = 1.5 * tsv + 1.0e-6
   set tnext_s = "$&tnext"
@@ -161,7 +174,7 @@ while run le 2
   let fit_r = 0
   let fit_tt = 0
   let fit_tr = 0
-  let gain = 0.0016
+  let gain = 0.00163
   let r0m = vector(8) * 0 + 99
   let k = 2
   let pinned = 0
@@ -257,11 +270,12 @@ while run le 2
     end
 
     * The residue without the charge follows the code of the clock before, because the ELD
-    * elements put it on at the rise, by about -18 mV a flash step. The last value seen after
+    * elements put it on at the rise, by about -15 mV a flash step. The last value seen after
     * each code is kept, and a line fitted in that code over the clocks after the first, whose
-    * code before is the reset code, stands in for a code not yet seen.
+    * code before is the reset code, stands in for a code not yet seen; before any such clock,
+    * the guessed line does.
     let code = code + (dx2 gt 0.9) + (dx4 gt 0.9)
-    if (abs(level) gt 8) and (k gt 2)
+    if abs(level) gt 8
       let gain = (r_on - r_off) / level
     end
     let r0 = rk - gain * level
@@ -272,14 +286,14 @@ while run le 2
       let fit_tt = fit_tt + t_prev * t_prev
       let fit_tr = fit_tr + t_prev * r0
     end
-    let slope = -0.018
+    let slope = -0.0153
     if fit_n * fit_tt - fit_t * fit_t gt 0.5
       let slope = (fit_n * fit_tr - fit_t * fit_r) / (fit_n * fit_tt - fit_t * fit_t)
     end
     if k gt 2
       let r0m[t_prev] = r0
     end
-    let r0_next = r0
+    let r0_next = r0_line + slope * code
     if fit_n gt 0
       let r0_next = (fit_r - slope * fit_t) / fit_n + slope * code
     end
@@ -298,15 +312,21 @@ while run le 2
     end
     echo "run $&run clock $&k: level $&level V, residue $&rk V, code $&code, charge share $&gain, x2 $&dx2, x4 $&dx4"
 
-    * next level, aimed at the middle of the bracket
+    * Next level: the middle of the bracket once both sides are seen; until then 12 mV past
+    * the tap on the side not yet seen, and then twice as far past it each clock, so that a
+    * threshold far from its tap is still found.
     let nom = sgn * tap
-    if slo lt nom - 0.024
-      let slo = nom - 0.024
+    let aim = nom
+    if (slo gt -9) and (shi lt 9)
+      let aim = (slo + shi) / 2
     end
-    if shi gt nom + 0.024
-      let shi = nom + 0.024
+    if (slo lt -9) and (shi lt 9)
+      let aim = nom - max(0.012, 2 * (nom - shi))
     end
-    let level = ((slo + shi) / 2 - r0_next) / gain
+    if (slo gt -9) and (shi gt 9)
+      let aim = nom + max(0.012, 2 * (slo - nom))
+    end
+    let level = (aim - r0_next) / gain
     alter vlvl dc = $&level
     let t_prev = code
     let k = k + 1
