@@ -119,7 +119,7 @@ save v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(f6)
 * From clock 2 of the first run the charge brings the residue to the threshold of x4
 * (+2 cu), in the second to that of x2 (-2 cu); each clock aims at the middle of the bracket
 * between the residues that the comparator put below and above its threshold, found first by
-* steps from the tap that double, until the bracket is 0.4 mV wide or clock 12 has decided.
+* steps from the tap that double, until the bracket is 0.4 mV wide or clock 16 has decided.
 * Every clock also gives a C_V1 step, the sampled residue less the residue at CK2. The run
 * stops 1 us after each rise, when the flash has decided, and sets the next level from what
 * it measured.
@@ -165,7 +165,7 @@ while run le 2
   let tnext = 1.5 * tsv + 1.0e-6
   set tnext_s = "$&tnext"
   stop when time > $tnext_s
-  tran 2n 49u 0 40n
+  tran 2n 64u 0 40n
   delete all
   let tap = 99
   let t_prev = 99
@@ -175,10 +175,15 @@ while run le 2
   let fit_tt = 0
   let fit_tr = 0
   let gain = 0.00163
+  let g_n = 0
+  let g_l = 0
+  let g_d = 0
+  let g_ll = 0
+  let g_ld = 0
   let r0m = vector(8) * 0 + 99
   let k = 2
   let pinned = 0
-  while (k le 12) and (pinned = 0)
+  while (k le 16) and (pinned = 0)
     let ta = 99
     let tb = 99
     let rb = 99
@@ -236,21 +241,23 @@ while run le 2
     let sum_cm = sum_cm + cm_top - (tp + tn) / 2
     let n_cm = n_cm + 1
 
-    * brackets of both comparators from this decision
-    if dx4 gt 0.9
+    * bracket of the run's comparator from this decision: x4 in the first run, x2 in the second
+    if (run = 1) and (dx4 gt 0.9)
       if rk lt hi4
         let hi4 = rk
       end
-    else
+    end
+    if (run = 1) and (dx4 lt 0.9)
       if rk gt lo4
         let lo4 = rk
       end
     end
-    if dx2 gt 0.9
+    if (run = 2) and (dx2 gt 0.9)
       if rk lt hi2
         let hi2 = rk
       end
-    else
+    end
+    if (run = 2) and (dx2 lt 0.9)
       if rk gt lo2
         let lo2 = rk
       end
@@ -275,8 +282,21 @@ while run le 2
     * code before is the reset code, stands in for a code not yet seen; before any such clock,
     * the guessed line does.
     let code = code + (dx2 gt 0.9) + (dx4 gt 0.9)
-    if abs(level) gt 8
-      let gain = (r_on - r_off) / level
+    * The charge's share is the slope of the residue's step across the charge (r_on less
+    * r_off) against the level, fitted with an intercept over the clocks of the run, because
+    * something else moves the residue by up to a millivolt in the same 17 ns; until the
+    * levels spread by 10 V, the step over a level above 20 V stands in.
+    let g_n = g_n + 1
+    let g_l = g_l + level
+    let g_d = g_d + r_on - r_off
+    let g_ll = g_ll + level * level
+    let g_ld = g_ld + level * (r_on - r_off)
+    if g_n * g_ll - g_l * g_l gt 100 * g_n * g_n
+      let gain = (g_n * g_ld - g_l * g_d) / (g_n * g_ll - g_l * g_l)
+    else
+      if abs(level) gt 20
+        let gain = (r_on - r_off) / level
+      end
     end
     let r0 = rk - gain * level
     if k gt 2
@@ -332,7 +352,7 @@ while run le 2
     let k = k + 1
     let tnext = (k - 0.5) * tsv + 1.0e-6
     set tnext_s = "$&tnext"
-    if (k le 12) and (pinned = 0)
+    if (k le 16) and (pinned = 0)
       stop when time > $tnext_s
       resume
       delete all

@@ -4,7 +4,7 @@ The specification's row: |STF2 − 1| at most 2% at every corner with mismatch, 
 
 ## How it is measured
 
-The stf2 testbench runs the quantizer, the residue array and the flash with y from OTA2 through R2, C2 and Rz, and VCM and the taps from the ladder. The servo holds y at +14 cu for one run and at −14 cu for the other, so that the 1.5-bit decision is +1 and −1. From the second clock of each run a differential charge on the held top plates (2 fF a side, 10 ns after the rise) brings the residue to the threshold of x4 (+2 cu) in the first run and of x2 (−2 cu) in the second; the charge is set clock by clock to the middle of the bracket between the residues that the comparator put below and above its threshold, until the bracket is 0.4 mV wide or clock 12 has decided. Every clock gives a C_V1 step, the sampled residue less the residue at CK2. The spacing is half the distance between the thresholds of x4 and x2, and the figure is the worse of the two signs of the mean step against four spacings. The testbench also prints the top plates' common mode less that of TP1 and TN1 at the decision (`cm_offset_mv`).
+The stf2 testbench runs the quantizer, the residue array and the flash with y from OTA2 through R2, C2 and Rz, and VCM and the taps from the ladder. The servo holds y at +14 cu for one run and at −14 cu for the other, so that the 1.5-bit decision is +1 and −1. From the second clock of each run a differential charge on the held top plates (2 fF a side, 10 ns after the rise) brings the residue to the threshold of x4 (+2 cu) in the first run and of x2 (−2 cu) in the second. The charge is set clock by clock: the first clock aims at the tap, a side not yet seen is sought 12 mV past the tap and then twice as far each clock, and once both sides are seen each clock aims at the middle of the bracket between the residues that the comparator put below and above its threshold, until the bracket is 0.4 mV wide or clock 16 has decided. A bracket of 0.4 mV leaves each threshold within 0.2 mV, about 0.5% of the spacing. Two search paths through the same sample have given figures up to 2.2 points apart (tt, sample 6: 34.8 and 37.0%), because a threshold also moves with the codes that went before it. Every clock gives a C_V1 step, the sampled residue less the residue at CK2. The spacing is half the distance between the thresholds of x4 and x2, and the figure is the worse of the two signs of the mean step against four spacings. The testbench also prints the top plates' common mode less that of TP1 and TN1 at the decision (`cm_offset_mv`).
 
 All figures below are from `signoff sim signoff/nap_sturdy.toml stf2 --corner C` (residue_array and comp_pre extracted, comp_sa, quant_timing, ladder, OTA2 and bias from their schematics), without mismatch unless a sample is named.
 
