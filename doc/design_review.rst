@@ -180,5 +180,5 @@ The landed circuits, testbenches, model, decimator and flow were read, short tes
    * - R44
      - The flash decided 6 to 11% off its taps: ELD overlap sagged VCM, and comp_sa's shared tail followed the pairs' common-mode difference.
      - serious
-     - Non-overlapping ELD and ELDB. Still failing: 5.61% at ss_cold without mismatch; comp_sa offsets decide.
+     - Non-overlapping ELD and ELDB. Still failing: 109% with mismatch, 6.3% without; comp_sa offsets decide.
      - ``stf2_error``

@@ -82,10 +82,11 @@ def plot_stf2(args):
     for index, (corner, values) in enumerate(corners.items()):
         axes.plot([index] * len(values), values, "o", markersize=4)
         print(f"plot_model: {corner}: {len(values)} samples, worst {max(values):.3f}%")
-    axes.axhline(2.0, color="grey", linestyle="--", linewidth=0.8)
+    axes.axhline(2.0, color="grey", linestyle="--", linewidth=0.8, label="limit, 2%")
     axes.set_xticks(range(len(corners)), list(corners))
     axes.set_ylabel("|STF2 - 1| (%)")
-    axes.set_ylim(0, 2.2)
+    axes.set_yscale("log")
+    axes.legend(loc="lower right", fontsize=8)
     axes.set_title(args.title)
     axes.grid(True, axis="y", linewidth=0.3)
     figure.tight_layout()

@@ -15,18 +15,18 @@ nap-sturdy is a microwatt delta-sigma ADC core for rail and current-sense teleme
 
 ## Results
 
-The figures below come from the `signoff run` of a fresh-clone `.ci/run` on commit c69f3cc, the circuits, model, decimator and solver settings of this release. Every figure equals that of the same run on commit d29ed7d. Each gives the worst case over the corners, inputs, RC scales and mismatch samples of its row. The residue array and comp_pre are simulated from their extracted layouts, every other block from its schematic (transistor level, estimated wire loads). The datasheet, `doc/datasheet.md`, gives every row with its margin, and the power and noise of each block.
+The figures below come from the `signoff run` of a fresh-clone `.ci/run` on commit 8967c26, the circuits, model, decimator, testbenches and solver settings of this release. Each gives the worst case over the corners, inputs, RC scales and mismatch samples of its row. The residue array and comp_pre are simulated from their extracted layouts, every other block from its schematic (transistor level, estimated wire loads). The datasheet, `doc/datasheet.md`, gives every row with its margin, and the power and noise of each block.
 
 | row | limit | result | where | state |
 |---|---|---|---|---|
-| stf2_error, \|STF2 - 1\| against the flash's own thresholds, extracted array and comp_pre, ten mismatch samples | 2% | 5.61% without mismatch (3.81% at tt, 3.82% at ff_hot); 16.8% in tt sample 2, no figure in tt sample 1, the other samples not run on this release's circuits | ss_cold | failing, listed in `signoff/pending` |
-| dc_code, DC code error after 100 clocks from reset | 1% FS | 0.10% FS (0.00% FS in the other eight runs, no latched bit changed inside its window and no late step window) | ff_hot, -0.7 of half FS | met |
-| power, analog with reference current | 40 uW | 24.56 uW (24.46 to 24.56 over the three inputs) | tt, 1.8 V, 27 C, +0.7 of half FS | met |
-| power_stretch | 25 uW | 24.56 uW | tt | stretch, met |
+| stf2_error, \|STF2 - 1\| against the flash's own thresholds, extracted array and comp_pre, ten mismatch samples | 2% | 109.0% (4.1 to 109.0% over the 30 runs; 6.32% at ss_cold without mismatch) | ss_cold, sample 1 | failing, listed in `signoff/pending` |
+| dc_code, DC code error after 100 clocks from reset | 1% FS | 0.00% FS in all nine runs (no latched bit changed inside its window and no late step window) | every corner and input | met |
+| power, analog with reference current | 40 uW | 24.54 uW (24.43 to 24.54 over the three inputs) | tt, 1.8 V, 27 C, +0.7 of half FS | met |
+| power_stretch | 25 uW | 24.54 uW | tt | stretch, met |
 | noise, input-referred 10 Hz to 2 kHz, .noise estimate | 70 uVrms | 15.0 uVrms | ss_cold process and supply, 27 C | met |
-| sndr, model at -3 dBFS and 1 kHz, RC x 0.8 to 1.2, three mismatch samples | 68 dB | 68.83 dB (68.8 to 87.1 over the 27 runs) | ss_cold, RC x 1.2, sample 3 | met |
-| sndr_stretch | 74 dB | 68.83 dB | ss_cold, RC x 1.2, sample 3 | stretch, missed |
-| model_agreement, model against transistors on the dc_code runs | 0.5% FS | 0.10% FS (0.00% FS in the other eight runs) | ff_hot, -0.7 of half FS | met |
+| sndr, model at -3 dBFS and 1 kHz, RC x 0.8 to 1.2, three mismatch samples | 68 dB | 69.08 dB (69.08 to 87.06 over the 27 runs) | ss_cold, RC x 1.2, sample 3 | met |
+| sndr_stretch | 74 dB | 69.08 dB | ss_cold, RC x 1.2, sample 3 | stretch, missed |
+| model_agreement, model against transistors on the dc_code runs | 0.5% FS | 0.00% FS in all nine runs | every corner and input | met |
 | stability_ota1, phase margin | 45 deg | 75.4 deg | ff_hot | met |
 | stability_ota2 | 45 deg | 55.6 deg | ff_hot | met |
 | stability_cm1, Tian probe in the CMFB path | 45 deg | 61.3 deg | ss_cold | met |
@@ -37,15 +37,15 @@ The figures below come from the `signoff run` of a fresh-clone `.ci/run` on comm
 | flow_routing, detailed-routing violations | 0 | 0 | stock flow, sky130hd | met |
 | flow setup slack, slow and fast, 5% derate | 0 ns | 3870.0 and 3882.3 ns | | met |
 | flow hold slack, slow and fast, 5% derate | 0 ns | 0.118 and 0.091 ns | | met |
-| decision_margin (project row), last decision to a 45% duty CLK fall | 0.5 us | 1.106 us | ss_cold | met |
-| function_typ, sine run from reset, sinc3 of the code against sinc3 of the input | 1% FS | 0.161% FS (no latched bit changed inside its window, no late step window) | tt | met |
-| function_corners | 1% FS | 0.237% FS (0.161% at tt, 0.114% at ff_hot; no latched bit changed inside its window, no late step window) | ss_cold | met |
+| decision_margin (project row), last decision to a 45% duty CLK fall | 0.5 us | 1.104 us | ss_cold | met |
+| function_typ, sine run from reset, sinc3 of the code against sinc3 of the input | 1% FS | 0.153% FS (no latched bit changed inside its window, no late step window) | tt | met |
+| function_corners | 1% FS | 0.220% FS (0.153% at tt, 0.108% at ff_hot; no latched bit changed inside its window, no late step window) | ss_cold | met |
 
-In that run the inverted CMFB sense in OTA1 fails stability_cm1 and the comb stage off by one fails logic_bench, as they must. The third planted fault, a DAC element with its ground-side Ru drawn 301 um long instead of 3010 um, is not caught cleanly. It brings sndr down to 10.6 to 35.8 dB in 15 of its 27 runs, but in the other 12 the block simulations cannot hold the loop filter's operating point for the noise estimate, and the model testbench stops without a figure. The sign-off counts that as a crash, so the fault stands in `signoff/pending`.
+In that run the inverted CMFB sense in OTA1 fails stability_cm1 and the comb stage off by one fails logic_bench, as they must. The third planted fault, a DAC element with its ground-side Ru drawn 301 um long instead of 3010 um, is not caught cleanly. It brings sndr down to 5.5 to 35.4 dB in 15 of its 27 runs, but in the other 12 the block simulations cannot hold the loop filter's operating point for the noise estimate, and the model testbench stops without a figure. The sign-off counts that as a crash, so the fault stands in `signoff/pending`.
 
-stf2_error is not met. The stf2 testbench holds the C_V1 step against four spacings of the flash's own thresholds, found from the decisions of x2 and x4 on the real top plates. This release's circuits differ from those of the run above in quant_timing, whose ELD and ELDB no longer overlap, and the whole sign-off has not been run on them. Without mismatch the stf2 testbench reads 3.81% at tt, 5.61% at ss_cold and 3.82% at ff_hot (`signoff sim signoff/nap_sturdy.toml stf2 --corner C --samples 0`), because comp_sa's threshold follows the common-mode difference between top plates and taps, which sit 4 to 7 mV apart at the decision. The model's sndr row, with the threshold deck at the loop's common mode, reads 69.08 dB at worst (ss_cold, RC x 1.2, sample 3; `signoff sim signoff/nap_sturdy.toml model --samples 3`). A comp_sa with a tail for each pair read 1.10 to 1.34% without mismatch, but up to 60.7% with it and 61.6 dB of model SNDR in one sample, so it was not kept; comp_sa's offsets decide the row. The attempts are recorded in "STF2 against the flash's own thresholds".
+stf2_error is not met. The stf2 testbench holds the C_V1 step against four spacings of the flash's own thresholds, found from the decisions of x2 and x4 on the real top plates. Over the 30 runs of the run above it reads 5.9 to 100.7% at tt, 13.4 to 109.0% at ss_cold and 4.1 to 93.8% at ff_hot. The C_V1 step stays within 0.29% of 160 mV, but comp_sa's offsets put the thresholds of x2 and x4 from 41.7 mV inside to 26.3 mV outside their taps, and in sample 1 x4 decides at -1.7 mV against its tap at +40 mV. Without mismatch the testbench reads 3.35% at tt, 6.32% at ss_cold and 3.29% at ff_hot (`signoff sim signoff/nap_sturdy.toml stf2 --corner C --samples 0`), because comp_sa's threshold follows the common-mode difference between top plates and taps, which sit 4 to 7 mV apart at the decision. A comp_sa with a tail for each pair read 1.10 to 1.34% without mismatch, but up to 60.7% with it and 61.6 dB of model SNDR in one sample, so it was not kept. The row needs comp_sa offsets near 1 mV. The attempts are recorded in "STF2 against the flash's own thresholds".
 
-The sign-off notes that the operating points of the dc run at ss_cold and 0.0 of half FS and of the sine run at ss_cold converged only through ngspice's transient fallback. RST_N holds the integrators shorted and c at -1 for the first three clocks, so those runs also start from a known state; the dc run's code error is 0.00% FS and the sine's track error 0.237% FS.
+The sign-off notes that the operating points of the dc run at ss_cold and 0.0 of half FS and of the sine run at ss_cold converged only through ngspice's transient fallback. RST_N holds the integrators shorted and c at -1 for the first three clocks, so those runs also start from a known state; the dc run's code error is 0.00% FS and the sine's track error 0.220% FS.
 
 The DC code holds beyond the three inputs of the specification. At tt, -0.9 of half FS reads 0.00% FS and +0.9 reads 0.10% FS (24.55 uW), with no latched bit changed inside its window (`signoff sim benches/design.toml dc --corner tt --samples 0 --at dc_input=-0.9,0.9` on commit 7653264, extracted array and comp_pre).
 
@@ -112,7 +112,7 @@ The loop coefficients come from `scripts/loop_synthesis.py`. It synthesises a se
 | dac_unit | xschem | one DAC element: two Ru steered between the first virtual grounds |
 | loop_filter, quantizer, flash, dac, modulator | spice | the levels above the leaves |
 
-The StrongARMs regenerate in a few nanoseconds (a 10 uV decision takes 5 ns at tt and 23 ns at ss_cold with the schematic comp_pre, 17 and 42 ns with the drawn one) and carry no load that serves the simulator. Their tails are clocked after their reset switches open, and their outputs drive a NAND SR latch through inverters. The quantizer's delayed clocks put the ELD step, CK1, V1EN and CK2 at 43, 128, 213 and 472 ns after the CLK rise at tt, so the last decision is done 0.48 us after the rise at tt and 0.66 us at ss_cold (timing testbench, schematic).
+The StrongARMs regenerate in a few nanoseconds (a 10 uV decision takes 5 ns at tt and 23 ns at ss_cold with the schematic comp_pre, 17 and 42 ns with the drawn one) and carry no load that serves the simulator. Their tails are clocked after their reset switches open, and their outputs drive a NAND SR latch through inverters. The quantizer's delayed clocks put the ELD step, CK1, V1EN and CK2 at 43, 128, 213 and 472 ns after the CLK rise at tt, so the last decision is done 0.48 us after the rise at tt and 0.65 us at ss_cold (timing testbench in the run above, extracted array and comp_pre).
 
 `layout/core.tcl` draws residue_array and comp_pre in Magic from the cells' netlists, so the layout follows the schematics. The array's 108 units sit in two mirrored 6 by 9 blocks, with C_V1, the HI and LO groups of the ELD units and the remainder centred on each block, and 46 dummies around the edge. comp_pre is drawn as two mirror-image halves about one axis, with its clock devices on the axis and shielded rows for the nets that cross it.
 
@@ -126,7 +126,7 @@ Design failures met on the way, with their causes and fixes, are in `doc/design_
 
 ## Simulation cost
 
-The whole modulator has 723 MOSFETs and 4471 circuit equations. With the production solver settings a clock takes 440 to 460 time points at tt, 546 to 561 at ss_cold and 438 to 448 at ff_hot (34 clocks of the solver testbench at three inputs, commit d29ed7d), against about 570, 740 and 535 with 0.2 ns over the whole of each comparator window and about 800 at tt with the former XSPICE guard (see `doc/solver_settings.md`). In the fresh-clone `.ci/run` on commit c69f3cc, a dc run took 24 to 26 minutes at tt and ff_hot and 34 to 35 at ss_cold, and a sine run 49 minutes at tt and ff_hot and 56 at ss_cold. The sign-off of the core took 2.7 minutes, that of the modulator 124.7 (106.8 for its rows, 17.9 for its planted faults) and the whole `.ci/run` 130.9 minutes, with 554 processor-minutes in all. That run is slower than the machine allows, because other simulations shared its cores for its first hour. The same run on commit d29ed7d, alone on the machine, took 121.7 minutes (dc 25 to 29 minutes, sine 51 to 59), and the project's CI ran commit 5a1e33a, with the same circuits and settings, in 98.4 minutes (77.7 for the modulator's rows and 16.1 for its planted faults). The sign-off starts its runs in the order of its rows, so the sine runs start 39 to 57 minutes in, after the dc and model runs, and only two of the eight workers run the 27 model runs of the DAC fault. This misses the target of 3 s a clock, 20 minutes for the longest run and 90 minutes for the whole `.ci/run`. The sine's time-out is 70 minutes, which stops a hung run and leaves room for a slower machine. Each attempt is in `doc/attempts/speed.md`. The stf2 testbench, which finds the flash's thresholds clock by clock, runs two runs of up to 12 clocks, about 4 to 5 minutes of one core, against 6 clocks and about one minute before; its 30 runs of the sign-off (ten samples at each corner) took the first 21 minutes of eight cores in the interrupted sign-off of commit 5ba68e7, and the whole `.ci/run` has not been timed with it. The decision margin on this release's circuits reads 1.104 us at ss_cold (`signoff sim signoff/nap_sturdy.toml timing`, three corners).
+The whole modulator has 731 MOSFETs and, in the dc testbench, 4519 circuit equations. With the production solver settings a clock takes 440 to 460 time points at tt, 546 to 561 at ss_cold and 438 to 448 at ff_hot (34 clocks of the solver testbench at three inputs, commit d29ed7d), against about 570, 740 and 535 with 0.2 ns over the whole of each comparator window and about 800 at tt with the former XSPICE guard (see `doc/solver_settings.md`). In the fresh-clone `.ci/run` on commit 8967c26, alone on the machine, a dc run took 23 to 25 minutes at tt and ff_hot and 27 to 28 at ss_cold, a sine run 48 minutes at tt and ff_hot and 54 at ss_cold, and an stf2 run 4.6 to 6.5 minutes. The sign-off of the core took 2.7 minutes, that of the modulator 123.4 (105.0 for its rows, 18.4 for its planted faults) and the whole `.ci/run` 129.4 minutes, with about 654 processor-minutes in all, 162 of them in the 30 stf2 runs. The sign-off starts its runs in the order of its rows, so the stf2 runs fill the first 21.5 minutes of the eight cores, the sine runs start 51 minutes in, after the dc and model runs, and only two of the eight workers run the 27 model runs of the DAC fault. The project's CI ran commit 5a1e33a, whose stf2 testbench took about one processor-minute a run, in 98.4 minutes (77.7 for the modulator's rows and 16.1 for its planted faults); the present one adds about 130 processor-minutes, some 16 minutes of the eight cores. This misses the target of 3 s a clock, 20 minutes for the longest run and 90 minutes for the whole `.ci/run`, and on this machine the whole `.ci/run` takes longer than the 120 minutes that CI allows. The sine's time-out is 70 minutes, which stops a hung run and leaves room for a slower machine. Each attempt is in `doc/attempts/speed.md`. The stf2 testbench finds the flash's thresholds clock by clock, in two runs of up to 16 clocks; in the run above each took 14 to 19 deciding clocks in all, where the former testbench, which read no comparator decision, took 6.
 
 ## Testbenches
 

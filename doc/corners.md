@@ -23,12 +23,14 @@ All figures are from the schematic, except stf2 and timing, which simulate the r
 | stability | pm_cm2_deg | at least 45 | 78.3 | ss_cold_rc_low | met |
 | startup | settle_us, ramps of 1 us and 1 ms and the supply dip | at most 50 | 0.47 | fs_cold, 1 us ramp | met |
 | noise | input_uvrms | at most 70 | 15.0 | ss_hot_low, 27 C | met |
-| stf2 | gain_error_pct, mismatch samples 1 and 2 | at most 2 | not run with the present testbench | | not run |
+| stf2 | gain_error_pct, mismatch samples 1 and 2 | at most 2 | 115.2 | ss_cold_rc_low, sample 1 | failing, as at the sign-off corners |
 | timing | decision_margin_us | at least 0.5 | 1.101 | ss_hot_low | met |
 
 The start-up current stays within its window at every crossed corner (0.85 to 1.27 uA), and the start-up device draws at most 6 pA once the bias has settled.
 
-The timing testbench, with the production solver settings, finds every decision at the eight corners. The margin reads 1.101 us at ss_hot_low, 1.125 at ff_hot_rc_high, 1.217 at fs_hot, 1.255 at fs_cold, 1.296 at sf_hot, 1.325 at sf_cold, 1.360 at ss_cold_rc_low and 1.372 at ff_hot_low, against 1.282 at tt in the same run. With the earlier breakpoint windows at fixed delays the same testbench had printed no margin at ff_hot_rc_high and fs_hot and 0.37 us at fs_cold, because the clocks there fell outside the windows and the decisions froze; that was the solver.
+The timing testbench, with the production solver settings, finds every decision at the eight corners. The margin reads 1.101 us at ss_hot_low, 1.125 at ff_hot_rc_high, 1.217 at fs_hot, 1.255 at fs_cold, 1.296 at sf_hot, 1.324 at sf_cold, 1.358 at ss_cold_rc_low and 1.371 at ff_hot_low, against 1.282 at tt in the sign-off run on the same commit.
+
+The stf2 testbench reads 92.8 to 115.2% in mismatch sample 1 and 13.0 to 19.5% in sample 2 over the eight corners; in sample 1 comparator x4 decides at -2.5 to -0.4 mV against its tap at +40 mV, as at the sign-off corners. With the earlier breakpoint windows at fixed delays the same testbench had printed no margin at ff_hot_rc_high and fs_hot and 0.37 us at fs_cold, because the clocks there fell outside the windows and the decisions froze; that was the solver.
 
 The decision testbench ran at the eight crossed corners with the production settings (extracted comp_pre, schematic comp_sa). At fs_hot, fs_cold, sf_cold and ss_cold_rc_low it ran whole, with its 50 ps half; at sf_hot it ran whole on commit dbd18cf, and at ss_hot_low, ff_hot_low and ff_hot_rc_high its production half alone was run and compared with the 50 ps decisions of the run on commit 7c04ee5 (comp_sa right at every input, comp_pre +1 at every input), which no guard reaches. comp_sa decides every sign right at all eight corners. comp_pre decides +1 at every negative input at the hot corners, as at tt and ff_hot, and -1 mV right at the three cold ones in the production half, because the drawn comp_pre has an input offset near 1 mV (see the design notes, "Drawn comp_pre decided high at -1 mV").
 
@@ -47,8 +49,8 @@ At fs_cold the production settings decide comp_pre -1 at -1 mV, where the 50 ps 
 
 ## Runs
 
-quant_timing changed after these runs: it makes ELD and ELDB that never overlap. The timing and decision testbenches contain it and were not rerun at the crossed corners, and the stf2 testbench, which now holds the C_V1 step against the flash's own thresholds instead of the ladder taps, has not been run there; its row fails at the sign-off corners with mismatch (see the README).
+The stf2 and timing figures come from `signoff sim benches/design.toml stf2 --samples 2` and `signoff sim benches/design.toml timing --samples 0` over the eight corners on commit 8967c26, the circuits of this release (extracted array and comp_pre). The decision testbench ran before quant_timing last changed, to make ELD and ELDB that never overlap, and was not rerun at the crossed corners.
 
-The stability, startup and noise figures come from one `signoff sim` run of `benches/design.toml` over the eight corners (5 minutes on three cores), before the comparators were last changed; none of these testbenches contains a comparator. On commit 7c04ee5, with the former XSPICE guard, the timing and stf2 testbenches gave the same worst figures to the digits shown.
+The stability, startup and noise figures come from one `signoff sim` run of `benches/design.toml` over the eight corners (5 minutes on three cores), before the comparators were last changed; none of these testbenches contains a comparator. On commit 7c04ee5, with the former XSPICE guard, the timing testbench gave the same worst figure to the digits shown.
 
-The timing and decision figures above come from the present step guard: `signoff sim benches/design.toml timing --samples 0` over tt and the eight corners and `signoff sim benches/design.toml decision --samples 0` at fs_hot, fs_cold, sf_cold and ss_cold_rc_low, both on the sources of commit 104dd70, and the decision testbench's production half alone at the other four corners with the same guard. The stf2 figures come from `signoff sim benches/design.toml stf2 --samples 2` over the eight corners on commit d29ed7d (0.213% at worst, at ss_cold_rc_low sample 1, as with the former guards). The stability, startup and noise testbenches hold no comparator and run without the guard.
+The decision figures above come from the present step guard: `signoff sim benches/design.toml decision --samples 0` at fs_hot, fs_cold, sf_cold and ss_cold_rc_low on the sources of commit 104dd70, and the decision testbench's production half alone at the other four corners with the same guard. The stability, startup and noise testbenches hold no comparator and run without the guard.

@@ -27,20 +27,20 @@ The decimator takes c on every CLK fall, which is the code latched at the fall b
 
 ## Specification
 
-The table holds every row of the specification, with the worst case over its corners, inputs, RC scales and mismatch samples. The sign-off corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 105 C, resistors and capacitors low). The source is the model (SystemVerilog real-number model with block parameters simulated at the same corner and mismatch sample), the schematic (transistors with estimated wire loads) or extracted (the drawn residue array and comp_pre from their layouts, every other block from its schematic). Every figure below comes from one run, the `signoff run` of a fresh-clone `.ci/run` on commit d29ed7d, unless the row names another. The same run on commit c69f3cc, the circuits and settings of this release, gave every figure again. Its solver settings are those of the solver settings document; every figure of the table is that of the run on commit 54fe741 with the former step guard within one in the last digit shown, except that the dc_code case at ss_cold and -0.7, which read 0.104% FS there, now reads 0.00% FS.
+The table holds every row of the specification, with the worst case over its corners, inputs, RC scales and mismatch samples. The sign-off corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 105 C, resistors and capacitors low). The source is the model (SystemVerilog real-number model with block parameters simulated at the same corner and mismatch sample), the schematic (transistors with estimated wire loads) or extracted (the drawn residue array and comp_pre from their layouts, every other block from its schematic). Every figure below comes from one run, the `signoff run` of a fresh-clone `.ci/run` on commit 8967c26, the circuits, testbenches and solver settings of this release, unless the row names another. Its solver settings are those of the solver settings document.
 
 | row | limit | result | margin | worst case | source |
 |---|---|---|---|---|---|
-| stf2_error, \|STF2 - 1\| against the flash's own thresholds, with mismatch | at most 2% | 5.61% without mismatch (3.81% at tt, 3.82% at ff_hot); 16.8% in tt sample 2, other samples not run | failing | ss_cold | extracted core (stf2 testbench, y from OTA2, flash thresholds on the top plates) |
-| dc_code, code after 100 clocks at -0.7, 0 and +0.7 of half FS | at most 1% FS | 0.104% FS | 0.90% FS | ff_hot, -0.7 | extracted |
+| stf2_error, \|STF2 - 1\| against the flash's own thresholds, with mismatch | at most 2% | 109.0% (4.1 to 109.0% over 30 runs; 3.3 to 6.3% without mismatch) | failing by 107.0% | ss_cold, sample 1 | extracted core (stf2 testbench, y from OTA2, flash thresholds on the top plates) |
+| dc_code, code after 100 clocks at -0.7, 0 and +0.7 of half FS | at most 1% FS | 0.00% FS | 1.00% FS | every run | extracted |
 | noise, 10 Hz to 2 kHz at 27 and 105 C | at most 70 uVrms | 15.0 uVrms | 55.0 uVrms | ss_cold, 27 C | schematic, .noise estimate |
-| power at 1.8 V and 27 C | at most 40 uW | 24.56 uW | 15.44 uW | tt, +0.7 | extracted |
-| sndr at -3 dBFS and 1 kHz, RC x 0.8, 1.0 and 1.2, three samples | at least 68 dB | 68.83 dB | 0.83 dB | ss_cold, RC x 1.2, sample 3 | model |
-| model_agreement, model against transistors on the dc_code runs | at most 0.5% FS | 0.104% FS | 0.40% FS | ff_hot, -0.7 | model and extracted |
-| sndr_stretch | at least 74 dB | 68.83 dB | missed by 5.17 dB | ss_cold, RC x 1.2, sample 3 | model (stretch) |
-| power_stretch | at most 25 uW | 24.56 uW | 0.44 uW | tt, +0.7 | extracted (stretch) |
-| function_typ, sine run, sinc3 of the code against sinc3 of the input | at most 1% FS | 0.161% FS | 0.84% FS | tt | extracted |
-| function_corners | at most 1% FS | 0.237% FS | 0.76% FS | ss_cold | extracted |
+| power at 1.8 V and 27 C | at most 40 uW | 24.54 uW | 15.46 uW | tt, +0.7 | extracted |
+| sndr at -3 dBFS and 1 kHz, RC x 0.8, 1.0 and 1.2, three samples | at least 68 dB | 69.08 dB | 1.08 dB | ss_cold, RC x 1.2, sample 3 | model |
+| model_agreement, model against transistors on the dc_code runs | at most 0.5% FS | 0.00% FS | 0.50% FS | every run | model and extracted |
+| sndr_stretch | at least 74 dB | 69.08 dB | missed by 4.92 dB | ss_cold, RC x 1.2, sample 3 | model (stretch) |
+| power_stretch | at most 25 uW | 24.54 uW | 0.46 uW | tt, +0.7 | extracted (stretch) |
+| function_typ, sine run, sinc3 of the code against sinc3 of the input | at most 1% FS | 0.153% FS | 0.85% FS | tt | extracted |
+| function_corners | at most 1% FS | 0.220% FS | 0.78% FS | ss_cold | extracted |
 | stability_ota1, phase margin | at least 45 deg | 75.4 deg | 30.4 deg | ff_hot | schematic |
 | stability_ota2 | at least 45 deg | 55.6 deg | 10.6 deg | ff_hot | schematic |
 | stability_cm1, OTA1 common-mode loops | at least 45 deg | 61.3 deg | 16.3 deg | ss_cold | schematic |
@@ -53,11 +53,11 @@ The table holds every row of the specification, with the worst case over its cor
 | flow_hold_slow | at least 0 ns | 0.118 ns | 0.118 ns | ss, 1.60 V, -40 C | routed layout |
 | flow_setup_fast | at least 0 ns | 3882.3 ns | 3882.3 ns | ff, 1.95 V, 100 C | routed layout |
 | flow_hold_fast | at least 0 ns | 0.091 ns | 0.091 ns | ff, 1.95 V, 100 C | routed layout |
-| decision_margin (project row), last decision to a 45% duty CLK fall | at least 0.5 us | 1.106 us | 0.606 us | ss_cold | extracted |
+| decision_margin (project row), last decision to a 45% duty CLK fall | at least 0.5 us | 1.104 us | 0.604 us | ss_cold | extracted |
 
 The hold slack of the decimator is thin at both corners. Its worst path is the removal check from the reset synchroniser to the other registers' reset pins, which the flow's hold repair does not improve.
 
-The model's SNDR over the 27 runs of its row spans 68.8 to 87.1 dB, 80.5 dB for sample 1 at tt and nominal RC. The mismatch samples spread it more than the corners or the RC scale do, because each sample draws its own comparator offsets and DAC element weights.
+The model's SNDR over the 27 runs of its row spans 69.1 to 87.1 dB, 81.1 dB for sample 1 at tt and nominal RC. The mismatch samples spread it more than the corners or the RC scale do, because each sample draws its own comparator offsets and DAC element weights.
 
 ## Power
 
@@ -116,13 +116,15 @@ The model's output spectrum at tt, mismatch sample 1, RC nominal, -3 dBFS at 1 k
 
 ![Model output spectrum](model_spectrum.png)
 
-SNDR against input level from the model, with the block parameters of that same run (`scripts/plot_model.py levels`). The dip between -28 and -8 dBFS comes from the flash comparator offsets of this mismatch sample (see the design notes). With the flash thresholds at their ladder values, -12 dBFS reads 69.9 dB.
+SNDR against input level from the model, with the block parameters of that same run (`scripts/plot_model.py levels`). The dips at -20 and -12 dBFS (59.7 and 56.4 dB) come from the flash comparator offsets of this mismatch sample (see the design notes). With the flash thresholds at their ladder values, those levels read 69.5 and 69.2 dB.
 
 ![Model SNDR against level](model_sndr_level.png)
 
-No STF2 plot over corners and mismatch samples is given: the stf2 measurement against the flash's own thresholds has not been run with mismatch on this release's circuits.
+STF2 error over the sign-off corners and ten mismatch samples each, against the flash's own thresholds, extracted core, on a logarithmic scale with the limit of 2% dashed (`scripts/plot_model.py stf2` on `spec/values.csv` of the sign-off run named above). Every sample fails.
 
-The whole modulator on transistors with a 1 kHz sine at -3 dBFS at tt: the sinc3-decimated code against the same filter on the input, at every clock from the tone's trough to its crest (the sign-off run on commit d29ed7d named above, schematic with the extracted array and comp_pre, `scripts/plot_sine.py`). The worst output differs by 0.161% FS.
+![STF2 over corners and samples](stf2_corners.png)
+
+The whole modulator on transistors with a 1 kHz sine at -3 dBFS at tt: the sinc3-decimated code against the same filter on the input, at every clock from the tone's trough to its crest (the sign-off run named above, schematic with the extracted array and comp_pre, `scripts/plot_sine.py`). The worst output differs by 0.153% FS.
 
 ![Sine run on transistors](sine_tt.png)
 
@@ -134,8 +136,9 @@ The drawn core, residue array and both comp_pre (`layout/core.tcl`, `scripts/plo
 
 These are listed in `signoff/pending`, and no release is cut while a binding one stands.
 
+- stf2_error is not met: |STF2 - 1| reads up to 109.0% with mismatch (ss_cold, sample 1) and 3.3 to 6.3% without. comp_sa's offsets put the flash thresholds up to 42 mV off their taps, and its threshold follows the common-mode difference of its two pairs; the row needs offsets near 1 mV.
 - The whole-modulator mismatch runs (`make mc`) have not been run.
 - A whole-modulator clock takes about 450 time points at tt (about 14 s with the machine full) against a target of 3 s.
 - At the crossed corner fs_cold, the comp_pre decision at -1 mV, which lies close to that comparator's own threshold there, differs between the present solver settings and the 50 ps reference.
 - The model takes up to 25 clocks to recover from its integrator rails, against 20.
-- The planted fault of a DAC element drawn with a wrong length lowers the model's SNDR to 10.6 to 35.8 dB where the block simulations finish, but in 12 of its 27 runs they cannot hold the loop filter's operating point for the noise estimate, so the sign-off does not count it as caught.
+- The planted fault of a DAC element drawn with a wrong length lowers the model's SNDR to 5.5 to 35.4 dB where the block simulations finish, but in 12 of its 27 runs they cannot hold the loop filter's operating point for the noise estimate, so the sign-off does not count it as caught.

@@ -118,7 +118,7 @@ The block simulations of the model read the coarse thresholds at +-51.5 mV at tt
 With each integrator started at a rail of its output swing (about 0.73 V differential at tt), the model takes 13 to 25 clocks until both integrator outputs stay within 0.5 V differential, against the 20 clocks that the model must meet. The first integrator reaches its opposite rail within two clocks, but the second discharges through R2 and C2 at only about 0.04 V a clock, and the loop then overshoots once. The case stays in the tests as an expected failure and is listed in `signoff/pending`.
 
 ## Flash offsets make the SNDR dip at mid levels
-The model's SNDR against input level, with the block parameters of mismatch sample 1 at tt, reads 80.5 dB at -3 dBFS but only 56.7 dB at -12 dBFS and 58.6 dB at -20 dBFS. With the flash thresholds of the same run set to their ladder values, those two levels read 69.9 and 69.8 dB, while nominal coarse thresholds, OTAs or DAC weights leave them where they were. In that sample the seven comp_sa decide at -107, -89, -27, -22, 21, 99 and 136 mV against -120 to +120 mV in 40 mV steps, so T2 and T3 lie only 5 mV apart. The specification's row at -3 dBFS is met in every sample, so the comparators were not resized. Smaller comp_sa offsets (larger input pairs) are the fix if the level sweep is to be monotonic.
+The model's SNDR against input level, with the block parameters of mismatch sample 1 at tt (sign-off run on commit 8967c26), reads 81.1 dB at -3 dBFS but only 56.4 dB at -12 dBFS and 59.7 dB at -20 dBFS. With the flash thresholds of the same run set to their ladder values, those two levels read 69.2 and 69.5 dB. In that sample the seven comp_sa decide at -104, -86, -25, -22, 21, 95 and 131 mV against -120 to +120 mV in 40 mV steps, so T2 and T3 lie only 4 mV apart. The specification's SNDR row at -3 dBFS is met in every sample. Smaller comp_sa offsets (larger input pairs, or a calibration) would make the level sweep monotonic, and the stf2_error row needs them too.
 
 ## Breakpoints of the step guard cost most of each clock
 With the XSPICE oscillator guard a whole-modulator clock took about 800 time points, and 60% of them fell inside the guard's windows. After every breakpoint ngspice takes the next step at a tenth of the spacing to the following breakpoint and cuts the integration order to one, so a breakpoint every 0.5 ns costs about four time points. Any XSPICE device also lowers trtol from 7 to 1 for the whole circuit. The oscillator and its bridge were replaced by a Verilog-A device that calls `$bound_step` with the bound of the window level, which costs one time point per bound and leaves trtol to the testbench.

@@ -35,3 +35,5 @@ The target is missed. With attempt 10, the fresh-clone `signoff run` on commit 7
 Attempts 12 to 16 replace the breakpoints by a bound from a Verilog-A device. Attempt 14 would have cut a clock to about 480 time points at tt, but its 0.5 ns steps are too long for comp_sa's regeneration at tt and ff_hot, which the oscillator guard's breakpoints had hidden (see "Flash decisions at 0.5 ns steps took the previous sign" in the design notes). Attempt 16 steps the decisions at 0.2 ns and takes about 570 time points a clock at tt and 740 at ss_cold. In the fresh-clone `.ci/run` on commit 54fe741, with four design-time simulations sharing the eight cores, the dc runs took 35 minutes at tt and ff_hot and 45 minutes at ss_cold, against 53 to 69 minutes with attempt 10, and the whole `.ci/run` took 103 minutes (428 processor-minutes), of which the sign-off of the core took 2.4 minutes and that of the modulator 97.5. The sine run of 222 windows would take about an hour of one core at tt and 75 minutes at ss_cold, and the sign-off starts it after the dc runs, so it is not yet in the sign-off. Most of the remaining time points at ss_cold lie in the 0.2 ns decision windows, which the slow comparators there keep open for some 40 ns, although 0.5 ns decides right at that corner.
 
 Attempts 17 to 19 follow the latch itself. Attempt 17 holds 0.2 ns only while a latch regenerates, which takes about 13% of the time points off a clock at tt and 20% at ss_cold, and attempt 19 (the production setting) lets the step outside the windows grow to 80 ns, which takes another 6 to 9%. Attempt 18 is not adopted: trtol 3 took the previous sign at fs_hot. In the fresh-clone `.ci/run` on commit d29ed7d, alone on the machine, the dc runs took 25 minutes at tt and ff_hot and 29 at ss_cold, the sine runs 51 minutes at tt and ff_hot and 59 at ss_cold, and the whole `.ci/run` 121.7 minutes (576 processor-minutes): 6 minutes to build, test and sign off the core, 98.3 for the modulator's rows and 17.3 for its planted faults. The sine runs start 39 minutes in, because the sign-off starts runs in the order of the rows and the function rows come after dc_code and sndr, and the DAC fault's 27 model runs ran on two workers. The project's CI ran commit 5a1e33a, the same circuits and settings, in 98.4 minutes (77.7 for the rows, 16.1 for the faults), with all three sine runs inside 55 minutes, so function_corners is met; the sine's time-out is 70 minutes, which stops a hung run and leaves room for a slower machine.
+
+The stf2 testbench that holds the C_V1 step against the flash's own thresholds costs more than the one it replaced, which read no comparator decision and ran six clocks in about a processor-minute. It runs the quantizer and the flash at about 450 time points a clock, as the whole modulator does, and its two runs each take an operating point, the reset clock and then one decision a clock until the threshold is pinned within 0.4 mV. Its first form spent its first two or three clocks calibrating the charge and took 18 to 22 deciding clocks (4.8 to 7.2 processor-minutes a run, in the interrupted sign-off of commit 5ba68e7); aiming the first clock at the tap from the residues that this circuit shows, and seeking an unseen side by doubling steps, takes 14 to 19. In the fresh-clone `.ci/run` on commit 8967c26, alone on the machine, its 30 runs took 162 processor-minutes, 4.6 to 6.5 minutes each, and filled the first 21.5 minutes of the eight cores. The dc runs took 23 to 25 minutes at tt and ff_hot and 27 to 28 at ss_cold, the sine runs 48 minutes at tt and ff_hot and 54 at ss_cold, the sine runs started 51 minutes in, and the whole `.ci/run` took 129.4 minutes (about 654 processor-minutes): 6 minutes to build, test and sign off the core, 105.0 for the modulator's rows and 18.4 for its planted faults.

@@ -46,4 +46,4 @@ With the two tails at W 0.42 and L 2, tt read −40.3 and +40.4 mV, a spacing 0.
 
 ## What is left
 
-comp_sa keeps its one tail, and quant_timing keeps the non-overlapping ELD and ELDB of attempt 1. Without mismatch the row reads 3.81% at tt, 5.61% at ss_cold and 3.82% at ff_hot, with the top plates 5.2, 3.8 and 7.4 mV below the taps. With mismatch at tt it reads 16.8% in sample 2, and sample 1 pinned the threshold of x4 no closer than 0.5 mV in twelve clocks; the other samples were not run on this circuit, and the split-tail samples above show that comp_sa's offsets of several millivolts to more than 12 mV, which the threshold spacing takes in full, decide the row. A least-squares fit over all seven thresholds would only divide them by about five. Meeting the row needs comp_sa offsets near 1 mV, from input pairs some 25 times larger in area (at the cost of their capacitance on the top plates) or from an offset calibration, together with a comparator whose threshold does not follow the common-mode difference of its pairs. The row is listed in `signoff/pending`.
+comp_sa keeps its one tail, and quant_timing keeps the non-overlapping ELD and ELDB of attempt 1. Without mismatch the row reads 3.35% at tt, 6.32% at ss_cold and 3.29% at ff_hot (`signoff sim signoff/nap_sturdy.toml stf2 --corner C --samples 0` on the testbench of commit 8967c26), with the top plates 4 to 7 mV below the taps. In the sign-off run of commit 8967c26 the ten mismatch samples read 5.9 to 100.7% at tt, 13.4 to 109.0% at ss_cold and 4.1 to 93.8% at ff_hot, 109.0% at worst (ss_cold, sample 1, where x4 decides at −1.7 mV against its tap at +40 mV). Over the 30 runs the thresholds of x2 and x4 lie from 41.7 mV inside to 26.3 mV outside their taps, while the C_V1 step stays within 0.29% of 160 mV: comp_sa's offsets, which the threshold spacing takes in full, decide the row. A least-squares fit over all seven thresholds would only divide them by about five. Meeting the row needs comp_sa offsets near 1 mV, from input pairs some 25 times larger in area (at the cost of their capacitance on the top plates) or from an offset calibration, together with a comparator whose threshold does not follow the common-mode difference of its pairs. The row is listed in `signoff/pending`.
