@@ -43,7 +43,7 @@ The figures below come from the `signoff run` of a fresh-clone `.ci/run` on comm
 
 In that run the inverted CMFB sense in OTA1 fails stability_cm1 and the comb stage off by one fails logic_bench, as they must. The third planted fault, a DAC element with its ground-side Ru drawn 301 um long instead of 3010 um, is not caught cleanly. It brings sndr down to 5.5 to 35.4 dB in 15 of its 27 runs, but in the other 12 the block simulations cannot hold the loop filter's operating point for the noise estimate, and the model testbench stops without a figure. The sign-off counts that as a crash, so the fault stands in `signoff/pending`.
 
-stf2_error is not met. The stf2 testbench holds the C_V1 step against four spacings of the flash's own thresholds, found from the decisions of x2 and x4 on the real top plates. Over the 30 runs of the run above it reads 5.9 to 100.7% at tt, 13.4 to 109.0% at ss_cold and 4.1 to 93.8% at ff_hot. The C_V1 step stays within 0.29% of 160 mV, but comp_sa's offsets put the thresholds of x2 and x4 from 41.7 mV inside to 26.3 mV outside their taps, and in sample 1 x4 decides at -1.7 mV against its tap at +40 mV. Without mismatch the testbench reads 3.35% at tt, 6.32% at ss_cold and 3.29% at ff_hot (`signoff sim signoff/nap_sturdy.toml stf2 --corner C --samples 0`), because comp_sa's threshold follows the common-mode difference between top plates and taps, which sit 4 to 7 mV apart at the decision. A comp_sa with a tail for each pair read 1.10 to 1.34% without mismatch, but up to 60.7% with it and 61.6 dB of model SNDR in one sample, so it was not kept. The row needs comp_sa offsets near 1 mV. The attempts are recorded in "STF2 against the flash's own thresholds".
+stf2_error is not met. The stf2 testbench holds the C_V1 step against four spacings of the flash's own thresholds, found from the decisions of x2 and x4 on the real top plates. Over the 30 runs of the run above it reads 5.9 to 100.7% at tt, 13.4 to 109.0% at ss_cold and 4.1 to 93.8% at ff_hot. The C_V1 step stays within 0.29% of 160 mV, but comp_sa's offsets put the thresholds of x2 and x4 from 41.7 mV inside to 26.3 mV outside their taps, and in sample 1 x4 decides at -1.7 mV against its tap at +40 mV. Without mismatch the testbench reads 3.35% at tt, 6.32% at ss_cold and 3.29% at ff_hot (`signoff sim signoff/nap_sturdy.toml stf2 --corner C --samples 0` on commit 8967c26), because comp_sa's threshold follows the common-mode difference between top plates and taps, which sit 4 to 7 mV apart at the decision. A comp_sa with a tail for each pair read 1.10 to 1.34% without mismatch, but up to 60.7% with it and 61.6 dB of model SNDR in one sample, so it was not kept. The row needs comp_sa offsets near 1 mV. The attempts are recorded in "STF2 against the flash's own thresholds".
 
 The sign-off notes that the operating points of the dc run at ss_cold and 0.0 of half FS and of the sine run at ss_cold converged only through ngspice's transient fallback. RST_N holds the integrators shorted and c at -1 for the first three clocks, so those runs also start from a known state; the dc run's code error is 0.00% FS and the sine's track error 0.220% FS.
 

@@ -61,7 +61,7 @@ The model's SNDR over the 27 runs of its row spans 69.1 to 87.1 dB, 81.1 dB for 
 
 ## Power
 
-Power at tt (1.8 V, 27 C) by block, with the reference current counted at VDD. The figures come from the design testbench `benches/power.sp` (`signoff sim benches/design.toml power --corner tt`, schematic with the extracted array and comp_pre, DC input 0, averaged over clocks 10 to 20). Their sum, 24.46 uW, lies within 0.4% of the dc testbench's power.
+Power at tt (1.8 V, 27 C) by block, with the reference current counted at VDD. The figures come from the design testbench `benches/power.sp` (`signoff sim benches/design.toml power --corner tt` on commit 8967c26, schematic with the extracted array and comp_pre, DC input 0, averaged over clocks 10 to 20). Their sum, 24.43 uW, equals the dc testbench's 24.43 uW at the same input in the sign-off run.
 
 | block | uW |
 |---|---|
@@ -70,11 +70,11 @@ Power at tt (1.8 V, 27 C) by block, with the reference current counted at VDD. T
 | DAC elements (VREF) | 4.05 |
 | two comp_pre | 2.03 |
 | bias with start-up | 1.78 |
-| quant_timing, with the switch drive of the DAC and the array | 1.10 |
-| ladder (VREF) | 0.90 |
+| quant_timing, with the switch drive of the DAC and the array | 1.12 |
+| ladder (VREF) | 0.86 |
 | seven comp_sa | 0.25 |
 | residue array (VREF) | 0.19 |
-| total | 24.46 |
+| total | 24.43 |
 
 ## Noise
 
