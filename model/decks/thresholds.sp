@@ -28,6 +28,18 @@ vguard guard 0 pwl(0 0 5.5n 1 6n 0 6.5n 1 7n 0 7.5n 1 8n 0 8.5n 1 9n 0 9.5n 1 10
 + 53.5n 1 54n 0 54.5n 1 55n 0)
 rguard guard 0 1k
 
+* The guard costs some nine time points a nanosecond, so each run stops about 10 ns after
+* all nine latches have parted by 60% of the supply, once their outputs have settled. A latch
+* that never parts runs on to 80 ns and counts as undecided.
+.func sstep(x) {0.5*(1+tanh(200*x))}
+.func parted(a, b) {sstep(abs(a-b)/v(vdd)-0.6)}
+bparted parted_all 0 v=parted(v(x0.outx),v(x0.outy))*parted(v(x1.outx),v(x1.outy))
++ *parted(v(x2.outx),v(x2.outy))*parted(v(x3.outx),v(x3.outy))*parted(v(x4.outx),v(x4.outy))
++ *parted(v(x5.outx),v(x5.outy))*parted(v(x6.outx),v(x6.outy))
++ *parted(v(xhigh.outx),v(xhigh.outy))*parted(v(xlow.outx),v(xlow.outy))
+rsettle parted_all settled 1k
+csettle settled 0 4p
+
 * Residue of each comparator through 1 kOhm, set before each run, about the common mode at
 * which the loop holds the top plates: the ladder's own VCM tap less 5 mV, because the stf2
 * testbench reads the top plates 5.2, 3.8 and 7.4 mV below TP1 and TN1 at the flash decision
@@ -96,7 +108,7 @@ xlow vdd 0 ck1 nlow plow tp2 tn2 pb lq lqb comp_pre
 .control
 set num_threads=1
 option noinit
-save v(vdd) v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(f6) v(hq) v(lq) v(tp1) v(tp2) v(tp3) v(tn1) v(tn2) v(tn3)
+save v(settled) v(vdd) v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(f6) v(hq) v(lq) v(tp1) v(tp2) v(tp3) v(tn1) v(tn2) v(tn3)
 
 * Bracket each threshold 100 mV about its nominal value, and the coarse ones 160 mV,
 * because their preamplifiers add some -30 mV of their own. A high output means a residue
@@ -114,6 +126,7 @@ let above = nominal + width
 let valid = vector(9)*0 + 1
 
 * Halve every bracket in each of eleven runs.
+stop when v(settled) > 0.9
 let trial = 0
 while trial < 11
   let tried = (below + above)/2
