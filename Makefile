@@ -20,17 +20,13 @@ loop: netlist
 test:
 	python3 -m pytest -q tests
 
-# Whole sign-off on every configuration, two workers a core
-# The sign-off starts its runs in the order of the locked rows and splits its workers evenly
-# among the planted faults. With one worker a core the sine runs waited for the last dc run
-# to start and the DAC fault's 27 model runs had two workers, while most cores stood idle.
-CORES := $(shell nproc)
-JOBS ?= $(shell echo $$((2 * $(CORES))))
+# Whole sign-off on every configuration, one run a core
+JOBS ?= $(shell nproc)
 signoff: all
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; start=$$(date +%s); \
 		signoff run -j $(JOBS) $$config || exit 1; \
-		echo "signoff run $$config: $$(( $$(date +%s) - start )) s, $(JOBS) workers on $(CORES) cores"; \
+		echo "signoff run $$config: $$(( $$(date +%s) - start )) s on $(JOBS) cores"; \
 	done
 
 ci: all test signoff

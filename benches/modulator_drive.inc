@@ -15,11 +15,6 @@ xguard vdd clk xdut.xquant.xtiming.dbeld xdut.xquant.eld xdut.xquant.xtiming.dbc
 + xdut.xflash.x0.outx xdut.xflash.x0.outy xdut.xflash.x1.outx xdut.xflash.x1.outy xdut.xflash.x2.outx xdut.xflash.x2.outy xdut.xflash.x3.outx xdut.xflash.x3.outy
 + xdut.xflash.x4.outx xdut.xflash.x4.outy xdut.xflash.x5.outx xdut.xflash.x5.outy xdut.xflash.x6.outx xdut.xflash.x6.outy step_guard
 
-* Device bypass reuses a transistor's last evaluation while it moves by less than the Newton
-* tolerances. Only the whole modulator gains from it, because it slowed the quantizer
-* testbenches at ss_cold.
-.options bypass=1
-
 * supplies and reference
 vdd vdd 0 {vdd}
 vref vrefsrc 0 {vref}

@@ -14,7 +14,7 @@ option klu
 save v(clk) v(rst_n) v(inp) v(inn) v(hi) v(lo) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) i(vdd) i(vref) v(xguard.window) v(xdut.xquant.eld) v(xdut.xquant.ck1) v(xdut.xquant.xtiming.v1en) v(xdut.ck2)
 
 * 30 DAC windows after the reset release, first at the production settings, then at a 1 ns
-* bound with trtol 1 and no device bypass
+* bound with trtol 1
 foreach bound 80n 1n
   echo "solver: maximum step $bound"
   tran 5n 132.97u 0 $bound
@@ -41,7 +41,7 @@ foreach bound 80n 1n
   set wr_singlescale
   set wr_vecnames
   wrdata solver_$bound clk rst_n vin hi lo t0 t1 t2 t3 t4 t5 t6 ivdd ivref window eld ck1 v1en ck2
-  option trtol=1 bypass=0
+  option trtol=1
 end
 .endc
 .end

@@ -126,7 +126,7 @@ Design failures met on the way, with their causes and fixes, are in `doc/design_
 
 ## Simulation cost
 
-The whole modulator has 731 MOSFETs and, in the dc testbench, 4519 circuit equations. With the production solver settings a clock takes 440 to 460 time points at tt, 546 to 561 at ss_cold and 438 to 448 at ff_hot (34 clocks of the solver testbench at three inputs, commit d29ed7d), against about 570, 740 and 535 with 0.2 ns over the whole of each comparator window and about 800 at tt with the former XSPICE guard (see `doc/solver_settings.md`). In the fresh-clone `.ci/run` on commit 8967c26, alone on the machine, a dc run took 23 to 25 minutes at tt and ff_hot and 27 to 28 at ss_cold, a sine run 48 minutes at tt and ff_hot and 54 at ss_cold, and an stf2 run 4.6 to 6.5 minutes. The sign-off of the core took 2.7 minutes, that of the modulator 123.4 (105.0 for its rows, 18.4 for its planted faults) and the whole `.ci/run` 129.4 minutes, with about 654 processor-minutes in all, 162 of them in the 30 stf2 runs. The sign-off starts its runs in the order of its rows, so the stf2 runs fill the first 21.5 minutes of the eight cores, the sine runs start 51 minutes in, after the dc and model runs, and only two of the eight workers run the 27 model runs of the DAC fault. The project's CI ran commit 5a1e33a, whose stf2 testbench took about one processor-minute a run, in 98.4 minutes (77.7 for the modulator's rows and 16.1 for its planted faults); the present one adds about 130 processor-minutes, some 16 minutes of the eight cores. This misses the target of 3 s a clock, 20 minutes for the longest run and 90 minutes for the whole `.ci/run`, and on this machine the whole `.ci/run` takes longer than the 120 minutes that CI allows. The sine's time-out is 70 minutes, which stops a hung run and leaves room for a slower machine. Each attempt is in `doc/attempts/speed.md`. The stf2 testbench finds the flash's thresholds clock by clock, in two runs of up to 16 clocks; in the run above each took 14 to 19 deciding clocks in all, where the former testbench, which read no comparator decision, took 6.
+The whole modulator has 731 MOSFETs and, in the dc testbench, 4519 circuit equations. With the production solver settings a clock takes 440 to 460 time points at tt, 546 to 561 at ss_cold and 438 to 448 at ff_hot (34 clocks of the solver testbench at three inputs, commit d29ed7d), against about 570, 740 and 535 with 0.2 ns over the whole of each comparator window and about 800 at tt with the former XSPICE guard (see `doc/solver_settings.md`). In the fresh-clone `.ci/run` on commit 8967c26, alone on the machine, a dc run took 23 to 25 minutes at tt and ff_hot and 27 to 28 at ss_cold, a sine run 48 minutes at tt and ff_hot and 54 at ss_cold, and an stf2 run 4.6 to 6.5 minutes. The sign-off of the core took 2.7 minutes, that of the modulator 123.4 (105.0 for its rows, 18.4 for its planted faults) and the whole `.ci/run` 129.4 minutes, with about 654 processor-minutes in all, 162 of them in the 30 stf2 runs. The sign-off starts its runs in the order of its rows, so the stf2 runs fill the first 21.5 minutes of the eight cores, the sine runs start 51 minutes in, after the dc and model runs, and only two of the eight workers run the 27 model runs of the DAC fault. The project's CI ran commit 5a1e33a, whose stf2 testbench took about one processor-minute a run, in 98.4 minutes (77.7 for the modulator's rows and 16.1 for its planted faults); the present one adds about 130 processor-minutes, some 16 minutes of the eight cores. This misses the target of 3 s a clock, 20 minutes for the longest run and 90 minutes for the whole `.ci/run`, and on this machine the whole `.ci/run` takes longer than the 120 minutes that CI allows. The sine's time-out is 70 minutes, which stops a hung run and leaves room for a slower machine. Device bypass cut a dc run by about 12% but moved codes 4 cu from the 1 ns run at ss_cold and one comp_sa decision at ff_hot, and two workers a core made the whole `.ci/run` on commit d32bdcc take 136 minutes, so neither is used. The model's threshold deck stops each run once its latches have decided, which shortens every model run; the whole `.ci/run` has not been timed since. Each attempt is in `doc/attempts/speed.md`. The stf2 testbench finds the flash's thresholds clock by clock, in two runs of up to 16 clocks; in the run above each took 14 to 19 deciding clocks in all, where the former testbench, which read no comparator decision, took 6.
 
 ## Testbenches
 

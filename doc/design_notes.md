@@ -144,3 +144,10 @@ The ELD elements' neutral switches (gate ELD, to VCM) turned on about a nanoseco
 
 ## comp_sa's shared tail follows the common-mode difference of its pairs
 With the residue pair and the reference pair on one tail, a common-mode difference between top plates and taps steers tail current from one pair to the other and scales every flash threshold: 6 to 11% wide of the taps with the top plates 7 to 14 mV above them, and 3.8% inside at tt once the ELD overlap was gone and the top plates sat 5 mV below. A tail switch for each pair (W 0.42, L 0.7) put the thresholds within 1.4% of the taps without mismatch, but in mismatch sample 3 at ss_cold and RC x 1.2 it moved the flash thresholds by up to 18 mV and the model's SNDR fell to 61.6 dB against 68 dB, so comp_sa keeps its one tail and STF2 stays unmet (see "STF2 against the flash's own thresholds").
+
+## Device bypass moved comparator decisions
+With device bypass in the whole-modulator testbenches a dc run took about 12% less time, but the codes at ss_cold and +0.7 of half FS departed 4 cu from the 1 ns reference, and comp_sa in the decision testbench at ff_hot decided one input against its 50 ps reference. Bypass keeps a transistor's last evaluation while its voltages move by less than the Newton tolerance, which is more than the few hundred microvolts that a decision rests on. It is not used.
+
+## The sign-off outran CI's two hours
+The fresh-clone `.ci/run` on commit 8967c26 took 129.4 minutes, over the 120 that CI allows. The sign-off starts its runs in the order of the locked rows, so the 30 stf2 runs and the nine dc runs hold the eight workers for the first 51 minutes, and the sine runs then run alone while five cores stand idle. It also splits its workers evenly among the three planted faults, so the DAC fault's 27 model runs get two. Two workers a core gave the fault five workers but made every run take more than twice as long, and the whole took 136 minutes, so one worker a core stays. The model's threshold deck now stops each run once its latches have decided, which shortens every model run. The sine is still the longest run and the row order still starts it last, so the whole stays near two hours.
+

@@ -85,6 +85,8 @@ The production settings step a comparator window at 0.5 ns until a latch's outpu
 
 Without XSPICE devices ngspice keeps its default trtol of 7, which moved codes already in twelve clocks at tt (see `doc/attempts/speed.md`). trtol 4 ran 4 cu away from the reference at ff_hot and -0.7 and +0.7 of half FS, in the first windows after the reset release. trtol 2 holds at every point of the comparison. trtol 3, tried with the present guard, kept four points of the comparison within 2 cu at about 430 time points a clock, but in the decision testbench at the crossed corner fs_hot it decided comp_sa -1 at +10 uV and +1 at -1 mV, the sign of the previous cycle, where trtol 2 and the 50 ps reference decide right, so it is not adopted. With the 0.5 ns decision bound it took about 480 time points a clock at tt and ff_hot and 560 at ss_cold, and trtol 1 about 620 and 690. With 0.2 ns over the whole of each comparator window a clock at trtol 2 took about 570 time points at tt, 740 at ss_cold and 535 at ff_hot, and with 0.2 ns only over the regenerating latches (production) it takes 485 to 505 at tt, 580 to 600 at ss_cold and 485 to 490 at ff_hot (34 clocks of the solver testbench on commit 104dd70), against about 800 at tt with the former XSPICE guard.
 
+Device bypass, which reuses a transistor's last evaluation while it moves by less than the Newton tolerances, cut a dc run by about 12% with the same time points, but it is not used. At ss_cold and +0.7 of half FS its codes departed 4 cu from the 1 ns run (windows 5, 9, 10, 11 and 14 of 30), where the production settings differ in window 29 alone, and in the decision testbench at ff_hot its comp_sa took one sign against the 50 ps reference (commit d32bdcc, attempt 20 in `doc/attempts/speed.md`).
+
 ## Earlier settings
 
 Until the bound-step device, the guard set its bound with breakpoints: an XSPICE oscillator, whose frequency the window level set, toggled a bridge onto a 1 MOhm resistor, and every toggle was a breakpoint after which ngspice cut the step to a tenth of the spacing and the order to one. About 60% of the 814 time points of a clock fell inside the windows, and the XSPICE devices lowered trtol from 7 to 1 for the whole circuit. With that guard, a 40 ns bound and KLU, a clock took about 800 time points, and the 30-window comparison at tt and 0.7 of half FS gave the codes of the 1 ns run (+1 +5 +7 +11 +11 +13 +13 +15 +13 +11 +11 +11 +9 +11 +11 +9 +11 +11 +9 +11 +11 +11 +9 +11 +11 +11 +9 +11 +11 +11; `signoff sim benches/design.toml solver --corner tt,ff_hot --samples 0 --at dc_input=0.7` on commit 7653264, extracted array and comp_pre). Before it, breakpoint windows at fixed delays after the CLK rise followed the comparator clocks of the three sign-off corners only. They left the V1EN edge to a 10 ns step, and in the dc run at tt and 0.0 of half FS the ringing after that edge set three flash code latches inside their DAC window (see the design notes, "Flash code latches changed state while holding").

@@ -23,6 +23,7 @@ The target is 3 s per clock at tt, with the longest run under 20 minutes and the
 | 17 | as 16 with 0.5 ns over each comparator clock while the latches integrate and 0.2 ns only while a latch regenerates (commit 104dd70) | 485 to 505 at tt, 580 to 600 at ss_cold, 485 to 490 at ff_hot (34 clocks of the solver testbench) | 11.2 s a clock at tt, 12.8 s at ss_cold and 11.1 s at ff_hot with seven other runs on the eight cores (34 clocks in 379, 434 and 376 s) | every decision of the decision testbench agrees with the 50 ps reference at tt, ss_cold and ff_hot; within 2 cu of the fine run in 30 windows at the three corners and three inputs, with no bit changed inside its window and no late window |
 | 18 | as 17 with trtol 3 | about 430 at tt and ff_hot (four points of the solver testbench) | 398 to 467 s for 34 clocks with five to nine other runs | within 2 cu of the fine run at the four points run, but in the decision testbench at the crossed corner fs_hot comp_sa decided -1 at +10 uV and +1 at -1 mV, the sign of the previous cycle; not adopted |
 | 19 | as 17 with the maximum step outside the windows at 80 ns in place of 40 ns (production, commit d29ed7d) | 440 to 459 at tt, 546 to 561 at ss_cold, 438 to 448 at ff_hot (34 clocks of the solver testbench) | 505 to 607 s for 34 clocks, nine runs on the eight cores | within 2 cu of the fine run at the three corners and three inputs, no bit changed inside its window, no late window; the decisions are those of attempt 17, because the windows set the step there |
+| 20 | as 19 with device bypass in the whole-modulator testbenches (commit d32bdcc) | the same as attempt 19 within 0.2% (103 clocks of the dc testbench at five points) | about 12% less than attempt 19 (20 to 23.5 minutes a dc run with seven to fifteen other runs, against 22.8 to 27 minutes with seven) | 5 of 30 codes against the 1 ns run at ss_cold and +0.7 of half FS, running difference 4 cu, where attempt 19 differs in one window; comp_sa decided one sign against the 50 ps reference at ff_hot; not adopted |
 
 Alone on the same machine, the fourteen clocks of attempt 5 at tt and 0.0 took 643 s (46 s a clock, 18 327 time points and 53 401 iterations). ngspice's own account of a six-clock run puts 56% of the time into loading the devices (4471 circuit equations), 24% into factoring the matrix and 9% into solving it.
 
@@ -37,3 +38,10 @@ Attempts 12 to 16 replace the breakpoints by a bound from a Verilog-A device. At
 Attempts 17 to 19 follow the latch itself. Attempt 17 holds 0.2 ns only while a latch regenerates, which takes about 13% of the time points off a clock at tt and 20% at ss_cold, and attempt 19 (the production setting) lets the step outside the windows grow to 80 ns, which takes another 6 to 9%. Attempt 18 is not adopted: trtol 3 took the previous sign at fs_hot. In the fresh-clone `.ci/run` on commit d29ed7d, alone on the machine, the dc runs took 25 minutes at tt and ff_hot and 29 at ss_cold, the sine runs 51 minutes at tt and ff_hot and 59 at ss_cold, and the whole `.ci/run` 121.7 minutes (576 processor-minutes): 6 minutes to build, test and sign off the core, 98.3 for the modulator's rows and 17.3 for its planted faults. The sine runs start 39 minutes in, because the sign-off starts runs in the order of the rows and the function rows come after dc_code and sndr, and the DAC fault's 27 model runs ran on two workers. The project's CI ran commit 5a1e33a, the same circuits and settings, in 98.4 minutes (77.7 for the rows, 16.1 for the faults), with all three sine runs inside 55 minutes, so function_corners is met; the sine's time-out is 70 minutes, which stops a hung run and leaves room for a slower machine.
 
 The stf2 testbench that holds the C_V1 step against the flash's own thresholds costs more than the one it replaced, which read no comparator decision and ran six clocks in about a processor-minute. It runs the quantizer and the flash at about 450 time points a clock, as the whole modulator does, and its two runs each take an operating point, the reset clock and then one decision a clock until the threshold is pinned within 0.4 mV. Its first form spent its first two or three clocks calibrating the charge and took 18 to 22 deciding clocks (4.8 to 7.2 processor-minutes a run, in the interrupted sign-off of commit 5ba68e7); aiming the first clock at the tap from the residues that this circuit shows, and seeking an unseen side by doubling steps, takes 14 to 19. In the fresh-clone `.ci/run` on commit 8967c26, alone on the machine, its 30 runs took 162 processor-minutes, 4.6 to 6.5 minutes each, and filled the first 21.5 minutes of the eight cores. The dc runs took 23 to 25 minutes at tt and ff_hot and 27 to 28 at ss_cold, the sine runs 48 minutes at tt and ff_hot and 54 at ss_cold, the sine runs started 51 minutes in, and the whole `.ci/run` took 129.4 minutes (about 654 processor-minutes): 6 minutes to build, test and sign off the core, 105.0 for the modulator's rows and 18.4 for its planted faults.
+
+Attempt 20 is not adopted. Device bypass reuses a transistor's last evaluation while its voltages and current move by less than the Newton tolerances, and that is enough to move a comparator decision at a few hundred microvolts. In the quantizer testbenches it also doubled the time points at ss_cold (the production half of the decision testbench took 7982 against 4032). The solver run at ss_cold and +0.7 (`signoff sim benches/design.toml solver --corner ss_cold --samples 0 --at dc_input=0.7` on commit d32bdcc) read codes +11 +15 +15 +13 +9 in windows 5, 9, 10, 11 and 14 where the 1 ns run read +13 +13 +13 +11 +11, while the dc run of the sign-off on commit 8967c26, without bypass, differs from that 1 ns run only in window 29.
+
+Two workers a core did not help either. The fresh-clone `.ci/run` on commit d32bdcc, with `signoff run -j 16`, bypass and two design simulations (the solver and decision runs above) on the machine, took 136 minutes. The sign-off gives each planted fault an equal share of its workers, so the DAC fault had five and took 8.3 minutes, but with twice as many runs as cores every run took more than twice its own time. The stf2 runs took 11 to 17 minutes, the dc runs 51 to 57, and the sine runs started 51 to 54 minutes in, no earlier than with one worker a core, and took 68 to 75. The production setting therefore stays at attempt 19 with one worker a core.
+
+The model's threshold deck now stops each of its eleven runs about 10 ns after all nine latches have parted, in place of running every one to 80 ns under a guard of some nine time points a nanosecond. At tt it took 17.1 s against 29.8 s, and in 16 model runs at tt, ss_cold and ff_hot with mismatch samples 1 and 2 every block parameter is the same as in the sign-off run of commit 8967c26.
+
